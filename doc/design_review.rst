@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+This is the project's own table of the design review. It enters every finding with its failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Where no such test or run exists yet, the finding is carried by its rows in ``signoff/pending``, which are named by their keys until the covering test or run lands. Only the three sensor cells are built so far, so most findings are still carried by pending rows.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - The bulk hardened stage is soft with its output low. P4 passes a low only below threshold, and the always-on shunt PS carries a hit on P1 to ``Y``. A hit on the drain of P1 upsets ``Y`` at 15.9 fC (typ), 9.4 fC (slow) and 7.1 fC at -40 C, against 126 fC and 71 fC for ``sg13g2_inv_1`` at typ and slow. P4's source on ``Y`` upsets at 27.6 fC and 16.1 fC. A loop of two bulk stages flips at 27.7 fC and 20.0 fC, against 44.7 fC and 27.2 fC for ``sg13g2_dlhr_1``. At 1 pC the node KP reaches 2.2 V and turns P2 on.
+     - serious
+     - The transform gains a triple-well variant. Each hardened cell is settled on its schematic in both variants against its kit reference before layout. The bulk inverter stays as the reproduction of the circuit of A Digital CMOS Design Technique for SEU Hardening, Section III.C. The hardening rows bind at a ratio of 1.5 and print 2.0 as a stretch.
+     - No hardened cell exists yet. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening``, ``cells:flare_alarm_1``, ``cells:flare_voter_1``, ``cells:flare_clear_1`` and ``study:hardened_stage``.
+   * - 2
+     - One hit on a single shared clear cell erases a real alarm. A 1 pC hit on its output stage keeps ``CLR`` active for 2.7 ns (typ) and 3.6 ns (slow), which clears every flag and all three latches. A voter that idles low turns a 1 pC hit on its KP island into ``ALARM_N`` low for 2.0 ns to 2.5 ns.
+     - serious
+     - Each latch has its own clear cell. ``CLR_N`` and ``ALARM_N`` idle high, the stronger state of the hardened stage. The consumer qualifies ``ALARM_N`` over 4 ns, and false and lost alarms are defined on two of three latches or an excursion of that length.
+     - Pending are ``flare:spec:path_errors`` and ``faults:shared_clear``.
+   * - 3
+     - Polarity errors. A clear output ``CLR = !maj(REQ, ...)`` idles high and holds every sensor and latch clear. Every odd ``stages`` leaves the string output high, so the active-high set holds the flag, three stages included.
+     - serious
+     - The clear output is ``CLR_N``, active low. ``stages`` must be even, and the parameter reader rejects odd counts.
+     - ``tests/params.test`` rejects every odd count from 1 to 31. The sensor circuit takes ``CLR_N`` as an active-low clear, the polarity the clear cell will drive. The logic check is pending as ``flare:logic``.
+   * - 4
+     - Islands under the VDD rail break rule NW.b1. The kit's NWell reaches 0.39 um past the cell top, so a flipped kit row above places VDD NWell in this row from y = 3.39 um. An island there merges with it and shorts its net to VDD.
+     - serious
+     - Islands lie between y = 0.39 um and 1.59 um, with no NWell of the cell above them and the NMOS devices of the column above the island. The rule is kept in ``generator/rules.tcl``. A hardened inverter is expected to be several times the width of ``sg13g2_inv_2``.
+     - The sensors have no islands, and signoff's abutment check passes for them in every flip. The island rule enters ``generator/rules.tcl`` with the first cell that draws islands, so the flipped-row case in ``tests/cases/`` stands under ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, and the routed check under ``flare:routed``.
+   * - 5
+     - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
+     - serious
+     - Reduced-swing outputs carry a ``max_capacitance`` of 15 fF, are characterised only up to it, and state their ``levels`` at that load and the logic check's step. A bench holds a low noise margin of 0.15 V. No reduced-swing output drives ``ALARM_N``, ``CLR_N`` or another long net, and the nets between hardened cells are don't-touch in the block.
+     - Pending are ``flare:spec:hardened_swing``, ``flare:liberty``, ``flare:arcs`` and ``flare:logic``.
+   * - 6
+     - The slow corner of the first plan is hot, but cold is the worst corner for the hardened stage, and cooling is a tamper method.
+     - serious
+     - A third corner, ``cold`` (ss, 1.08 V, -40 C), holds for every row and view.
+     - The cold corner is part of the locked limits and applies to every row. Every ``flare:spec`` row is still pending, and the Liberty view at the cold corner with ``flare:liberty``.
+   * - 7
+     - A hit on an isolated well is unbounded in the extracted netlist, because Magic extracts no well junction. At 1 pC, KP went to -13.7 V and the back-generation pulse to -39 V, so rows would be decided by the models far outside their range.
+     - serious
+     - The benches add each island's junction diode and capacitance from the kit's diode models. Only junctions reverse-biased by more than a tenth of the supply are hit, and low-field junctions are listed as not simulated (A Digital CMOS Design Technique for SEU Hardening, Section V).
+     - Pending as ``bench:charge_injection``, which brings the charge convention check against Q/C and the hand check of a clamped island voltage.
+   * - 8
+     - CI time. The first plan needed about 38,000 transients, which take 83 minutes on 8 cores and 5.6 hours on 2. The mismatch rows alone needed 9.5 CPU hours.
+     - serious
+     - Every junction is screened with one run at twice the reference charge, and only the three weakest are bisected over one decade. Mismatch samples run only on the three weakest nominal junctions, and kit references only on their one or two sensitive nodes. Budgets are kept by count (12,000 bench and 4,000 characterisation transients), and every bench prints its count.
+     - Budgets by count are the plan. The bench that prints the counts is pending as ``bench:charge_injection``.
+   * - 9
+     - The mismatch tail is not judged. An s1 class centred at 1.3 fC with a spread of 10 % passes every row while the weakest of 300 sensors sits at 0.92 fC. Thirty samples pass a true spread of 0.12 about one time in nine.
+     - serious
+     - The threshold window must hold on every one of the 30 samples, and the study prints a 95 % confidence interval for each size point.
+     - Pending are ``flare:spec:s1_threshold_mc``, ``flare:spec:s2_threshold_mc`` and ``flare:spec:s3_threshold_mc``.
+   * - 10
+     - Clear, power-up and self-test modes. The power-up state is undefined, a self-test raises a real alarm, and the sensors are blind while the clear is held. A 1 pC hit on a kit inverter driving ``REQ`` leaves a pulse of 1.16 ns to 1.44 ns, which passes a 1.0 ns filter.
+     - serious
+     - Flags and latches power up set, which is the fail-secure state. The boot runs a self-test and then the clear. The filter time lies between 2.0 ns and 8.0 ns, ``REQ`` comes from a triplicated register, and the datasheet states the blind window.
+     - The sensor flags power up set through the skew of the flag latch, and the sensors' Verilog model states it. Pending are ``flare:spec:powerup`` and ``flare:spec:clear_filter``, and the boot sequence under ``block:boot_self_test``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 28 36
+
+   * - Finding
+     - Fix
+     - Test, run or pending row
+   * - xschem returns 10 both for a good netlist and for one with a missing symbol, which it drops. Magic returns 0 after a script error, and ngspice returns 0 after a failed measure.
+     - Every step checks its outputs rather than the exit code.
+     - ``tests/schematic.test`` fails the netlist step on a missing symbol although xschem exits as usual. The generator reads Magic's log and checks the GDS for every expected layer, and ``tests/generator.test`` shows that a failing Magic run leaves the previous views untouched. The ngspice measures come with ``bench:charge_injection``.
+   * - A grid test with ``fmod(v, 0.005)`` rejects 0.15, and ``string is double`` accepts the empty string, ``nan``, ``inf`` and hex.
+     - Sizes are checked in integer nanometres, and numbers are parsed strictly.
+     - ``tests/params.test`` accepts 0.15 and rejects sizes off the grid and garbled numbers, the empty string, ``nan``, ``inf`` and hex included.
+   * - The machines default ``PDK`` to another kit, and ngspice then fails to load the kit's models.
+     - Every ngspice run sets ``PDK=ihp-sg13g2``.
+     - The netlist step sets ``PDK=ihp-sg13g2`` for xschem. No ngspice run exists yet, and the runs come with ``bench:charge_injection``.
+   * - With the planted first-stage short, the flag is set before any hit.
+     - The bench prints a critical charge of 0 rather than exit.
+     - Pending as ``bench:charge_injection`` and ``faults:first_stage_short``.
+   * - The triple-well variant also loses its isolation at large charge. The rail-side node passes the rail until its junction clamps, which turns the isolated device on (92 fC at the cold corner against 63 fC for ``sg13g2_inv_1``, on a schematic).
+     - The hardening rows are set from measured data, and the immunity of the path rests on triplication rather than on one stage.
+     - Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening`` and ``flare:spec:path_errors``.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification found six further cases. They come from reading alone, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 38 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Pending row
+   * - 1
+     - The boot self-test passes dead sensors, because every flag powers up set and is already high when the test looks at it.
+     - The boot clears and checks that every flag is low, pulses ``TEST`` and checks that every flag is high, then clears again to arm. The alarm to the consumer stays asserted until that last clear.
+     - ``block:boot_self_test``
+   * - 2
+     - The threshold rows pass when only one junction of the string detects, because the least charge over the junctions proves only the lower limit of the window.
+     - An added row for each class holds the greatest critical charge over the string junctions to the class maximum.
+     - ``flare:spec:s1_threshold_max``, ``flare:spec:s2_threshold_max``, ``flare:spec:s3_threshold_max``
+   * - 3
+     - A clear request of the planned length gives two clear pulses, and the second erases a real alarm raised between them.
+     - ``REQ`` stays high until the longer delay path has switched at the slowest corner. The blind window is stated up to the final rise of ``CLR_N``.
+     - ``flare:spec:clear_single_pulse``
+   * - 4
+     - The screening run cannot rank junctions, because one run at a fixed charge tells only whether each junction upsets.
+     - One junction is bisected, and every other is run at the least charge found so far. Any junction that upsets there is bisected in turn, and this repeats until none upsets.
+     - ``bench:junction_ranking``
+   * - 5
+     - Nothing keeps the three alarm branches apart, so one shot can reach two of them.
+     - Placement fixes the three pairs of latch and clear cell apart by more than the laser spot plus the collection range, and the distance is checked in the final placement.
+     - ``block:branch_spacing``
+   * - 6
+     - A latch upset that the voter masks is never repaired, so a later hit on another branch completes a false or lost alarm.
+     - The three ``Q`` outputs are routed to the controller. When they disagree for more than 4 ns, the controller requests a clear if ``ALARM_N`` is high or pulses ``TEST`` if it is low.
+     - ``block:latch_repair``
+
+For case 2, a two-stage schematic estimate at the typical corner gave the s1 parameter set about 2.7 fC on the first node and 5.4 fC on the second. The s1 class is therefore expected to miss its added maximum row until the bench and the sizing work are done. This was a quick schematic estimate, not a signoff run.

@@ -1,0 +1,159 @@
+namespace eval flare::cells::sensor {
+    namespace import ::flare::layout::*
+}
+
+proc flare::cells::sensor::width_of {circuit device} {
+    foreach entry [dict get $circuit devices] {
+        if {[dict get $entry name] eq $device} {
+            return [nm [dict get $entry w]]
+        }
+    }
+    error "sensor: no device $device"
+}
+
+proc flare::cells::sensor::length_of {circuit device} {
+    foreach entry [dict get $circuit devices] {
+        if {[dict get $entry name] eq $device} {
+            return [nm [dict get $entry l]]
+        }
+    }
+    error "sensor: no device $device"
+}
+
+proc flare::cells::sensor::nm {microns} {
+    expr {int(round($microns * 1000))}
+}
+
+proc flare::cells::sensor::draw {params circuit} {
+    namespace path ::flare::layout
+    reset
+    set gate [rule cont_gate]
+    set wired [rule cont_gate_wire]
+    set edge [rule activ_cont]
+    set stages [dict get $params stages]
+    set restore_l [dict get $params restore_l]
+
+    # string stages: rail contact, restore n, tie column, restore p, mid contact, collect gate, node
+    for {set k 1} {$k <= $stages} {incr k} {
+        set restore_w [width_of $circuit MNR$k]
+        set collect_w [width_of $circuit MNC$k]
+        if {$k > 1} {
+            slot break$k [rule activ_space] none none
+        }
+        contact_slot vss$k VSS "" $edge $gate
+        slot restore_n$k $restore_l [list gate $restore_w] none
+        contact_slot tie$k mn$k VDD $gate $gate
+        slot restore_p$k $restore_l none [list gate $restore_w]
+        contact_slot mid$k mn$k "" $gate $gate
+        dict set ::flare::layout::slots mid$k p gap
+        slot input$k [rule poly_width] [list gate $collect_w] [list gate $collect_w]
+        contact_slot node$k n$k n$k $wired $edge
+    }
+
+    # flag latch
+    set set_w [width_of $circuit MNS]
+    set clear_w [width_of $circuit MPL]
+    set keep_w [width_of $circuit MNK]
+    set keep_l [length_of $circuit MNK]
+    set feedback_nw [width_of $circuit MNF]
+    set feedback_pw [width_of $circuit MPF]
+    set out_nw [width_of $circuit MNO]
+    set out_pw [width_of $circuit MPO]
+    slot latch_break [rule activ_space] none none
+    contact_slot rail_left VSS VDD $edge $gate
+    slot clear [rule poly_width] [list gate $set_w] [list gate $clear_w]
+    slot enable [expr {[rule poly_space] + [rule poly_cont] + 20}] gap through
+    slot set [rule poly_width] [list gate $set_w] through
+    contact_slot storage qb qb $wired $gate
+    slot keep $keep_l [list gate $keep_w] [list gate $keep_w]
+    contact_slot rail_middle VSS VDD $gate $gate
+    slot feedback [rule poly_width] [list gate $feedback_nw] [list gate $feedback_pw]
+    contact_slot held q q $wired $edge
+    slot out_break [rule activ_space] none none
+    contact_slot flag FLAG FLAG $edge $gate
+    slot output [rule poly_width] [list gate $out_nw] [list gate $out_pw]
+    contact_slot rail_right VSS VDD $gate $edge
+
+    # stretch the last column to the cell edge so its pSD meets the neighbour's
+    set width [cell_width]
+    dict set ::flare::layout::slots rail_right extend [expr {$width - [rule edge_activ]}]
+
+    diffusion n
+    diffusion p
+    contacts
+    row $width
+
+    # string wiring
+    set previous ""
+    for {set k 1} {$k <= $stages} {incr k} {
+        to_rail vss$k n [expr {[flare::rules::track 1] + 80}]
+        to_rail tie$k p
+
+        # restore n gate to VDD through the tie column
+        gate_column restore_n$k 4
+        set x [centre restore_n$k]
+        set half [expr {[rule m1_width] / 2}]
+        rect m1 [expr {$x - $half}] [expr {[flare::rules::track 4] - $half}] \
+            [expr {[get tie$k cont] + [rule cont]}] [rule row_height]
+
+        # restore p gate to VSS through the rail column
+        gate_column restore_p$k 1
+        wire 1 [get vss$k cont] [centre restore_p$k]
+
+        # mid node of the n stack joins across the restore p column
+        set rows [get mid$k m1n]
+        rect m1 [get tie$k cont] [lindex [get tie$k m1n] 0] \
+            [expr {[get mid$k cont] + [rule cont]}] [expr {[lindex [get tie$k m1n] 0] + [rule m1_width] + 2 * [rule m1_endcap]}]
+
+        # input gate and the wire from the previous node
+        gate_column input$k 2
+        set strap [strap node$k]
+        if {$previous eq ""} {
+            set x [centre input$k]
+            rect m1 [expr {$x - 150}] [expr {[flare::rules::track 2] - 260}] \
+                [expr {$x + 150}] [expr {[flare::rules::track 2] + 260}]
+            label TEST m1 [expr {$x - 150}] [expr {[flare::rules::track 2] - 260}] \
+                [expr {$x + 150}] [expr {[flare::rules::track 2] + 260}] input
+        } else {
+            wire 2 [get $previous cont] [centre input$k]
+        }
+        set previous node$k
+    }
+
+    # latch wiring
+    to_rail rail_left n
+    to_rail rail_left p
+    to_rail rail_middle n
+    to_rail rail_middle p
+    to_rail rail_right n
+    to_rail rail_right p
+
+    gate_column clear 1
+    set x [centre clear]
+    set low [expr {[flare::rules::track 1] - 140}]
+    set high [expr {[flare::rules::track 1] + 420}]
+    rect m1 [expr {$x - 150}] $low [expr {$x + 150}] $high
+    label CLR_N m1 [expr {$x - 150}] $low [expr {$x + 150}] $high input
+
+    gate_column set 3
+    wire 3 [get $previous cont] [centre set]
+
+    strap storage
+    gate_column keep 4
+    gate_column feedback 2
+    wire 2 [get storage cont] [centre feedback]
+
+    strap held
+    wire 4 [get held cont] [centre keep]
+
+    # output gate shares the storage node through a poly bridge
+    lassign [poly_span output] bottom top
+    gate_poly output $bottom $top
+    set y [flare::rules::track 2]
+    rect poly [centre feedback] [expr {$y - 100}] [get output right] [expr {$y + 100}]
+
+    set pin [strap flag 50]
+    label FLAG m1 {*}$pin output
+
+    return $width
+}

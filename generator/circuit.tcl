@@ -1,0 +1,83 @@
+namespace eval flare::circuit {
+    # flag latch presets, sizes in nm as {w l}
+    variable latches {
+        standard {
+            clear    {500 130}
+            keep     {150 500}
+            feedback_n {300 130}
+            feedback_p {700 130}
+            out_n    {500 130}
+            out_p    {700 130}
+        }
+    }
+    variable models {n sg13_lv_nmos p sg13_lv_pmos}
+}
+
+proc flare::circuit::device {name type drain gate source width length} {
+    variable models
+    set body [expr {$type eq "n" ? "VSS" : "VDD"}]
+    dict create name $name model [dict get $models $type] \
+        d $drain g $gate s $source b $body \
+        w [flare::params::microns $width] l [flare::params::microns $length]
+}
+
+proc flare::circuit::latch_size {preset part} {
+    variable latches
+    if {![dict exists $latches $preset $part]} {
+        error "circuit: latch preset $preset has no size for $part"
+    }
+    dict get $latches $preset $part
+}
+
+proc flare::circuit::build {params source} {
+    set family [dict get $params family]
+    set circuit [flare::circuit::$family $params]
+    dict set circuit source $source
+    return $circuit
+}
+
+proc flare::circuit::sensor {params} {
+    set stages [dict get $params stages]
+    set restore_w [dict get $params restore_w]
+    set restore_l [dict get $params restore_l]
+    set collect_w [dict get $params collect_w]
+    set set_w [dict get $params set_w]
+    set preset [dict get $params latch]
+    set devices {}
+
+    # string of current-starved stages
+    # The restore devices sit on the rail side with their gates on the opposite rail,
+    # so they limit the restoring current without loading the previous node.
+    set input TEST
+    for {set k 1} {$k <= $stages} {incr k} {
+        set node n$k
+        lappend devices \
+            [device MNR$k n mn$k VDD VSS $restore_w $restore_l] \
+            [device MNC$k n $node $input mn$k $collect_w 130] \
+            [device MPR$k p mp$k VSS VDD $restore_w $restore_l] \
+            [device MPC$k p $node $input mp$k $collect_w 130]
+        set input $node
+    }
+
+    # flag latch, set through the string, cleared by CLR_N
+    lassign [latch_size $preset clear] clear_w clear_l
+    lassign [latch_size $preset keep] keep_w keep_l
+    lassign [latch_size $preset feedback_n] feedback_nw feedback_nl
+    lassign [latch_size $preset feedback_p] feedback_pw feedback_pl
+    lassign [latch_size $preset out_n] out_nw out_nl
+    lassign [latch_size $preset out_p] out_pw out_pl
+    lappend devices \
+        [device MNE n enable CLR_N VSS $set_w 130] \
+        [device MNS n qb $input enable $set_w 130] \
+        [device MPL p qb CLR_N VDD $clear_w $clear_l] \
+        [device MNK n qb q VSS $keep_w $keep_l] \
+        [device MPK p qb q VDD $keep_w $keep_l] \
+        [device MNF n q qb VSS $feedback_nw $feedback_nl] \
+        [device MPF p q qb VDD $feedback_pw $feedback_pl] \
+        [device MNO n FLAG qb VSS $out_nw $out_nl] \
+        [device MPO p FLAG qb VDD $out_pw $out_pl]
+
+    dict create cell [dict get $params cell] \
+        ports {{TEST input} {CLR_N input} {FLAG output} {VDD inout} {VSS inout}} \
+        devices $devices
+}

@@ -1,0 +1,9 @@
+cell      flare_sensor_s3
+family    sensor
+kit       ihp-sg13g2
+stages    2
+restore_w 0.15
+restore_l 0.13
+collect_w 0.15
+set_w     0.30
+latch     standard

@@ -1,0 +1,9 @@
+cell      flare_sensor_good
+family    sensor
+kit       ihp-sg13g2
+stages    4
+restore_w 0.15
+restore_l 1.00
+collect_w 0.50
+set_w     0.40
+latch     standard

@@ -1,0 +1,9 @@
+cell      flare_sensor_large
+family    sensor
+kit       ihp-sg13g2
+stages    30
+restore_w 0.65
+restore_l 5.00
+collect_w 0.65
+set_w     0.65
+latch     standard

@@ -1,0 +1,29 @@
+# odal-flare
+
+odal-flare is a library of laser and charge-injection tamper sensor cells for the IHP SG13G2 process, and the Tcl generator that makes them. The cells are 3.78 um row cells on `CoreSite` that abut `sg13g2_stdcell` in either flip, so a block can spread sensors among its own logic. Each sensor is a string of deliberately soft inverter stages that sets a flag latch, so a short transient from a laser shot or injected charge leaves a static flag until it is cleared.
+
+## Cells
+
+| Cell | Inputs | Output | Function |
+|---|---|---|---|
+| `flare_sensor_s1` | `TEST`, `CLR_N` | `FLAG` | most sensitive class |
+| `flare_sensor_s2` | `TEST`, `CLR_N` | `FLAG` | middle class |
+| `flare_sensor_s3` | `TEST`, `CLR_N` | `FLAG` | least sensitive class |
+
+`FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties.
+
+Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the library: views from the parameter sets, then the extracted netlists |
+| `make check` | runs the unit tests and the whole sign-off, and prints the open items |
+| `make update-views` | copies the built schematics, symbols, LEF and Verilog over the committed ones |
+
+Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/` and the models in `verilog/` are generated and committed, and the sign-off compares them with the ones just built.
+
+## Required tools
+
+The build needs `tclsh`, Magic, xschem, netgen, ngspice, KLayout with its Python module (`PYTHON_EXE` names that Python), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`. `signoff run signoff/flare.toml` judges the library against the locked specification in `signoff/flare.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Everything not met yet is listed with its reason in `signoff/pending`, and the verdict stays `SIGNOFF OPEN` while that list holds a row.
