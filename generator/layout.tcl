@@ -302,6 +302,18 @@ proc flare::layout::gate_contact {name track {x ""}} {
     return $x
 }
 
+# input pin over a gate contact, wide enough for a via from above
+proc flare::layout::pin {name slot track} {
+    set x [centre $slot]
+    set y [flare::rules::track $track]
+    set half_width [expr {[rule pin_width] / 2}]
+    set half_height [expr {[rule pin_height] / 2}]
+    set box [list [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]]
+    rect m1 {*}$box
+    label $name m1 {*}$box input
+}
+
 # poly column of a gate slot from its band end caps to its contact
 proc flare::layout::gate_column {name track} {
     lassign [poly_span $name] bottom top

@@ -1,20 +1,10 @@
-namespace eval flare::cells::sensor {
-    namespace import ::flare::layout::*
-}
+namespace eval flare::cells::sensor {}
 
-proc flare::cells::sensor::width_of {circuit device} {
+# a device's width or length from the circuit, in nm
+proc flare::cells::sensor::size_of {circuit device key} {
     foreach entry [dict get $circuit devices] {
         if {[dict get $entry name] eq $device} {
-            return [nm [dict get $entry w]]
-        }
-    }
-    error "sensor: no device $device"
-}
-
-proc flare::cells::sensor::length_of {circuit device} {
-    foreach entry [dict get $circuit devices] {
-        if {[dict get $entry name] eq $device} {
-            return [nm [dict get $entry l]]
+            return [nm [dict get $entry $key]]
         }
     }
     error "sensor: no device $device"
@@ -35,8 +25,8 @@ proc flare::cells::sensor::draw {params circuit} {
 
     # string stages: rail contact, restore n, tie column, restore p, mid contact, collect gate, node
     for {set k 1} {$k <= $stages} {incr k} {
-        set restore_w [width_of $circuit MNR$k]
-        set collect_w [width_of $circuit MNC$k]
+        set restore_w [size_of $circuit MNR$k w]
+        set collect_w [size_of $circuit MNC$k w]
         if {$k > 1} {
             slot break$k [rule activ_space] none none
         }
@@ -51,14 +41,14 @@ proc flare::cells::sensor::draw {params circuit} {
     }
 
     # flag latch
-    set set_w [width_of $circuit MNS]
-    set clear_w [width_of $circuit MPL]
-    set keep_w [width_of $circuit MNK]
-    set keep_l [length_of $circuit MNK]
-    set feedback_nw [width_of $circuit MNF]
-    set feedback_pw [width_of $circuit MPF]
-    set out_nw [width_of $circuit MNO]
-    set out_pw [width_of $circuit MPO]
+    set set_w [size_of $circuit MNS w]
+    set clear_w [size_of $circuit MPL w]
+    set keep_w [size_of $circuit MNK w]
+    set keep_l [size_of $circuit MNK l]
+    set feedback_nw [size_of $circuit MNF w]
+    set feedback_pw [size_of $circuit MPF w]
+    set out_nw [size_of $circuit MNO w]
+    set out_pw [size_of $circuit MPO w]
     slot latch_break [rule activ_space] none none
     contact_slot rail_left VSS VDD $edge $gate
     slot clear [rule poly_width] [list gate $set_w] [list gate $clear_w]
@@ -101,7 +91,6 @@ proc flare::cells::sensor::draw {params circuit} {
         wire 1 [get vss$k cont] [centre restore_p$k]
 
         # mid node of the n stack joins across the restore p column
-        set rows [get mid$k m1n]
         rect m1 [get tie$k cont] [lindex [get tie$k m1n] 0] \
             [expr {[get mid$k cont] + [rule cont]}] [expr {[lindex [get tie$k m1n] 0] + [rule m1_width] + 2 * [rule m1_endcap]}]
 
@@ -109,11 +98,7 @@ proc flare::cells::sensor::draw {params circuit} {
         gate_column input$k 2
         set strap [strap node$k]
         if {$previous eq ""} {
-            set x [centre input$k]
-            rect m1 [expr {$x - 150}] [expr {[flare::rules::track 2] - 260}] \
-                [expr {$x + 150}] [expr {[flare::rules::track 2] + 260}]
-            label TEST m1 [expr {$x - 150}] [expr {[flare::rules::track 2] - 260}] \
-                [expr {$x + 150}] [expr {[flare::rules::track 2] + 260}] input
+            pin TEST input$k 2
         } else {
             wire 2 [get $previous cont] [centre input$k]
         }
@@ -128,15 +113,12 @@ proc flare::cells::sensor::draw {params circuit} {
     to_rail rail_right n
     to_rail rail_right p
 
-    gate_column clear 1
-    set x [centre clear]
-    set low [expr {[flare::rules::track 1] - 140}]
-    set high [expr {[flare::rules::track 1] + 420}]
-    rect m1 [expr {$x - 150}] $low [expr {$x + 150}] $high
-    label CLR_N m1 [expr {$x - 150}] $low [expr {$x + 150}] $high input
+    gate_column clear 2
+    pin CLR_N clear 2
 
-    gate_column set 3
-    wire 3 [get $previous cont] [centre set]
+    # the set wire runs above the clear pin
+    gate_column set 4
+    wire 4 [get $previous cont] [centre set]
 
     strap storage
     gate_column keep 4
