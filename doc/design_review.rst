@@ -129,5 +129,3 @@ A second reading of the plan and the specification found six further cases. They
      - A latch upset that the voter masks is never repaired, so a later hit on another branch completes a false or lost alarm.
      - The three ``Q`` outputs are routed to the controller. When they disagree for more than 4 ns, the controller requests a clear if ``ALARM_N`` is high or pulses ``TEST`` if it is low.
      - ``block:latch_repair``
-
-For case 2, a two-stage schematic estimate at the typical corner gave the s1 parameter set about 2.7 fC on the first node and 5.4 fC on the second. The s1 class is therefore expected to miss its added maximum row until the bench and the sizing work are done. This was a quick schematic estimate, not a signoff run.

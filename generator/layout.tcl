@@ -303,19 +303,16 @@ proc flare::layout::gate_contact {name track {x ""}} {
 }
 
 # input pin over a gate contact, wide enough for a via from above
-proc flare::layout::pin {name slot track} {
-    set x [centre $slot]
+proc flare::layout::pin {name x track below above} {
     set y [flare::rules::track $track]
-    set half_width [expr {[rule pin_width] / 2}]
-    set half_height [expr {[rule pin_height] / 2}]
-    set box [list [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]]
+    set half [expr {[rule pin_width] / 2}]
+    set box [list [expr {$x - $half}] [expr {$y - $below}] [expr {$x + $half}] [expr {$y + $above}]]
     rect m1 {*}$box
     label $name m1 {*}$box input
 }
 
 # poly column of a gate slot from its band end caps to its contact
-proc flare::layout::gate_column {name track} {
+proc flare::layout::gate_column {name track {x ""}} {
     lassign [poly_span $name] bottom top
     set y [flare::rules::track $track]
     set pad [expr {[rule cont] / 2 + [rule poly_cont]}]
@@ -326,7 +323,7 @@ proc flare::layout::gate_column {name track} {
         set top [expr {$y + $pad}]
     }
     gate_poly $name $bottom $top
-    gate_contact $name $track
+    gate_contact $name $track $x
 }
 
 # row template

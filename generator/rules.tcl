@@ -29,8 +29,8 @@ namespace eval flare::rules {
         nmos_base       480 \
         pmos_base       3300 \
         band_width      650 \
-        pin_width       300 \
-        pin_height      520 \
+        pin_width       260 \
+        input_offset    50 \
     ]
 
     # cont_gate is Cnt.f (0.11) plus room for a contact pad beside a narrower channel,

@@ -37,7 +37,7 @@ proc flare::cells::sensor::draw {params circuit} {
         contact_slot mid$k mn$k "" $gate $gate
         dict set ::flare::layout::slots mid$k p gap
         slot input$k [rule poly_width] [list gate $collect_w] [list gate $collect_w]
-        contact_slot node$k n$k n$k $wired $edge
+        contact_slot node$k n$k n$k $gate $edge
     }
 
     # flag latch
@@ -87,20 +87,25 @@ proc flare::cells::sensor::draw {params circuit} {
             [expr {[get tie$k cont] + [rule cont]}] [rule row_height]
 
         # restore p gate to VSS through the rail column
-        gate_column restore_p$k 1
-        wire 1 [get vss$k cont] [centre restore_p$k]
+        # A short gate keeps its contact pad inside its right edge, clear of the input's pad.
+        set x [expr {min([centre restore_p$k], [get restore_p$k right] - 150)}]
+        gate_column restore_p$k 1 $x
+        wire 1 [get vss$k cont] $x
 
         # mid node of the n stack joins across the restore p column
         rect m1 [get tie$k cont] [lindex [get tie$k m1n] 0] \
             [expr {[get mid$k cont] + [rule cont]}] [expr {[lindex [get tie$k m1n] 0] + [rule m1_width] + 2 * [rule m1_endcap]}]
 
         # input gate and the wire from the previous node
-        gate_column input$k 2
-        set strap [strap node$k]
+        # The contact sits left of the gate, so the landing keeps M1.b from the node strap
+        # without widening the node's diffusion.
+        set x [expr {[get input$k left] - [rule input_offset]}]
+        gate_column input$k 2 $x
+        strap node$k
         if {$previous eq ""} {
-            pin TEST input$k 2
+            pin TEST $x 2 80 440
         } else {
-            wire 2 [get $previous cont] [centre input$k]
+            wire 2 [get $previous cont] $x
         }
         set previous node$k
     }
@@ -114,7 +119,7 @@ proc flare::cells::sensor::draw {params circuit} {
     to_rail rail_right p
 
     gate_column clear 2
-    pin CLR_N clear 2
+    pin CLR_N [centre clear] 2 260 260
 
     # the set wire runs above the clear pin
     gate_column set 4
