@@ -41,12 +41,7 @@ proc flare::layout::label {name type x0 y0 x1 y1 use} {
 proc flare::layout::slot {name width n p {extra {}}} {
     variable slots
     variable order
-    set left 0
-    if {[llength $order]} {
-        set left [dict get $slots [lindex $order end] right]
-    } else {
-        set left [rule edge_activ]
-    }
+    set left [next_left]
     set entry [dict create left $left right [expr {$left + $width}] n $n p $p]
     dict for {key value} $extra {
         dict set entry $key $value
@@ -73,6 +68,14 @@ proc flare::layout::next_left {} {
         return [dict get $slots [lindex $order end] right]
     }
     return [rule edge_activ]
+}
+
+proc flare::layout::change {name key value} {
+    variable slots
+    if {![dict exists $slots $name]} {
+        error "layout: no slot $name"
+    }
+    dict set slots $name $key $value
 }
 
 proc flare::layout::get {name key} {
@@ -154,6 +157,7 @@ proc flare::layout::diffusion_edge {index band step} {
 
 proc flare::layout::diffusion {band} {
     variable order
+    variable slots
     set type [expr {$band eq "n" ? "ndiff" : "pdiff"}]
     set count [llength $order]
     for {set index 0} {$index < $count} {incr index} {
@@ -165,7 +169,7 @@ proc flare::layout::diffusion {band} {
                 lassign [band_range $band [pad_height $index $band]] y0 y1
                 set x0 [expr {$cont - [rule activ_cont]}]
                 set x1 [expr {$cont + [rule cont] + [rule activ_cont]}]
-                if {[dict exists [dict get $::flare::layout::slots $name] extend]} {
+                if {[dict exists $slots $name extend]} {
                     set x1 [expr {max($x1, [get $name extend])}]
                 }
                 rect $type $x0 $y0 $x1 $y1
@@ -217,6 +221,7 @@ proc flare::layout::cut_rows {index band} {
 
 proc flare::layout::contacts {} {
     variable order
+    variable slots
     set count [llength $order]
     for {set index 0} {$index < $count} {incr index} {
         set name [lindex $order $index]
@@ -232,7 +237,7 @@ proc flare::layout::contacts {} {
             set bottom [expr {[lindex $rows 0] - [rule m1_endcap]}]
             set top [expr {[lindex $rows end] + [rule cont] + [rule m1_endcap]}]
             rect m1 $cont $bottom [expr {$cont + [rule cont]}] $top
-            dict set ::flare::layout::slots $name m1$band [list $bottom $top]
+            dict set slots $name m1$band [list $bottom $top]
         }
     }
 }
@@ -257,10 +262,6 @@ proc flare::layout::strap {name {widen 0}} {
     set top [lindex [get $name m1p] 1]
     rect m1 [expr {$cont - $widen}] $bottom [expr {$cont + [rule cont] + $widen}] $top
     return [list [expr {$cont - $widen}] $bottom [expr {$cont + [rule cont] + $widen}] $top]
-}
-
-proc flare::layout::strap_x {name} {
-    get $name cont
 }
 
 proc flare::layout::wire {track x0 x1} {

@@ -1,49 +1,49 @@
 namespace eval flare::rules {
-    # all numbers in nm, each with the kit rule or row fact it comes from
-    variable rule [dict create \
-        site_width      480 \
-        row_height      3780 \
-        rail_half       220 \
-        tie_half        150 \
-        tie_pitch       480 \
-        tie_offset      160 \
-        nwell_bottom    1750 \
-        nwell_top       4170 \
-        nwell_overhang  240 \
-        edge_activ      160 \
-        cont            160 \
-        cont_space      180 \
-        activ_cont      70 \
-        poly_cont       70 \
-        cont_gate       140 \
-        cont_gate_wire  270 \
-        activ_space     210 \
-        activ_pad       300 \
-        poly_width      130 \
-        poly_space      180 \
-        poly_activ      70 \
-        endcap          180 \
-        m1_width        160 \
-        m1_space        180 \
-        m1_endcap       50 \
-        nmos_base       480 \
-        pmos_base       3300 \
-        band_width      650 \
-        pin_width       260 \
-        input_offset    50 \
-    ]
+    # name, value in nm, and the kit rule or row fact it comes from
+    variable table {
+        site_width      480   {CoreSite width}
+        row_height      3780  {CoreSite height}
+        rail_half       220   {sg13g2_inv_1 Metal1 rails}
+        tie_half        150   {sg13g2_inv_1 tie Activ}
+        tie_pitch       480   {sg13g2_inv_1 tie contacts}
+        tie_offset      160   {sg13g2_inv_1 tie contacts}
+        nwell_bottom    1750  {sg13g2_inv_1 NWell}
+        nwell_top       4170  {sg13g2_inv_1 NWell}
+        nwell_overhang  240   {sg13g2_inv_1 NWell}
+        edge_activ      160   {Act.b against any neighbour's Activ}
+        cont            160   Cnt.a
+        cont_space      180   Cnt.b
+        activ_cont      70    Cnt.c
+        poly_cont       70    Cnt.d
+        cont_gate       140   {Cnt.f and Gat.d}
+        cont_gate_wire  270   M1.b
+        activ_space     210   Act.b
+        activ_pad       300   {Act.a and Cnt.c}
+        poly_width      130   Gat.a
+        poly_space      180   Gat.b
+        poly_activ      70    Gat.d
+        endcap          180   Gat.c
+        m1_width        160   M1.a
+        m1_space        180   M1.b
+        m1_endcap       50    M1.c1
+        nmos_base       480   pSD.j
+        pmos_base       3300  pSD.i
+        band_width      650   {Cnt.e and M1.b}
+        pin_width       260   {V1.a and V1.c}
+        input_offset    50    M1.b
+        gate_pad_space  270   Gat.b
+    }
 
-    # cont_gate is Cnt.f (0.11) plus room for a contact pad beside a narrower channel,
-    # so the pad keeps Gat.d (0.07) from the gate's end cap.
-    # cont_gate_wire keeps M1.b between a gate contact's landing and the next strap.
-    # nmos_base keeps pSD.j between the n gates and the substrate tie's pSD, pmos_base keeps
-    # pSD.i inside the pSD that stops short of the NWell tie; band_width is the widest device
-    # either band holds with the gate contact tracks clear of it.
-    variable sources {
-        site_width CoreSite tie_pitch {row template} nwell_overhang {row template}
-        cont Cnt.a cont_space Cnt.b activ_cont Cnt.c poly_cont Cnt.d activ_space Act.b
-        poly_width Gat.a poly_space Gat.b poly_activ Gat.d endcap Gat.c
-        m1_width M1.a m1_space M1.b m1_endcap M1.c1 edge_activ {half of Act.b with margin}
+    # cont_gate is Cnt.f plus room for a contact pad beside a narrower channel, so the pad
+    # keeps Gat.d from the gate's end cap. cont_gate_wire keeps M1.b between a gate contact's
+    # landing and the next strap, and gate_pad_space lets two neighbouring gates carry contact
+    # pads on different tracks, each pad keeping Gat.b from the other gate.
+    # nmos_base keeps the n gates pSD.j from the substrate tie's pSD, and pmos_base keeps the
+    # p gates pSD.i inside the pSD that stops short of the NWell tie. band_width is the widest
+    # device a band holds with the gate contact tracks clear of it.
+    variable rule {}
+    foreach {name value source} $table {
+        dict set rule $name $value
     }
 
     # horizontal M1 tracks between the bands, centres in nm

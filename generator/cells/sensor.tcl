@@ -21,11 +21,12 @@ proc flare::cells::sensor::draw {params circuit} {
     set wired [rule cont_gate_wire]
     set edge [rule activ_cont]
     set stages [dict get $params stages]
-    set restore_l [dict get $params restore_l]
+    set half [expr {[rule m1_width] / 2}]
 
     # string stages: rail contact, restore n, tie column, restore p, mid contact, collect gate, node
     for {set k 1} {$k <= $stages} {incr k} {
         set restore_w [size_of $circuit MNR$k w]
+        set restore_l [size_of $circuit MNR$k l]
         set collect_w [size_of $circuit MNC$k w]
         if {$k > 1} {
             slot break$k [rule activ_space] none none
@@ -35,7 +36,7 @@ proc flare::cells::sensor::draw {params circuit} {
         contact_slot tie$k mn$k VDD $gate $gate
         slot restore_p$k $restore_l none [list gate $restore_w]
         contact_slot mid$k mn$k "" $gate $gate
-        dict set ::flare::layout::slots mid$k p gap
+        change mid$k p gap
         slot input$k [rule poly_width] [list gate $collect_w] [list gate $collect_w]
         contact_slot node$k n$k n$k $gate $edge
     }
@@ -52,7 +53,7 @@ proc flare::cells::sensor::draw {params circuit} {
     slot latch_break [rule activ_space] none none
     contact_slot rail_left VSS VDD $edge $gate
     slot clear [rule poly_width] [list gate $set_w] [list gate $clear_w]
-    slot enable [expr {[rule poly_space] + [rule poly_cont] + 20}] gap through
+    slot enable [rule gate_pad_space] gap through
     slot set [rule poly_width] [list gate $set_w] through
     contact_slot storage qb qb $wired $gate
     slot keep $keep_l [list gate $keep_w] [list gate $keep_w]
@@ -66,7 +67,7 @@ proc flare::cells::sensor::draw {params circuit} {
 
     # stretch the last column to the cell edge so its pSD meets the neighbour's
     set width [cell_width]
-    dict set ::flare::layout::slots rail_right extend [expr {$width - [rule edge_activ]}]
+    change rail_right extend [expr {$width - [rule edge_activ]}]
 
     diffusion n
     diffusion p
@@ -76,13 +77,12 @@ proc flare::cells::sensor::draw {params circuit} {
     # string wiring
     set previous ""
     for {set k 1} {$k <= $stages} {incr k} {
-        to_rail vss$k n [expr {[flare::rules::track 1] + 80}]
+        to_rail vss$k n [expr {[flare::rules::track 1] + $half}]
         to_rail tie$k p
 
         # restore n gate to VDD through the tie column
         gate_column restore_n$k 4
         set x [centre restore_n$k]
-        set half [expr {[rule m1_width] / 2}]
         rect m1 [expr {$x - $half}] [expr {[flare::rules::track 4] - $half}] \
             [expr {[get tie$k cont] + [rule cont]}] [rule row_height]
 
@@ -93,8 +93,9 @@ proc flare::cells::sensor::draw {params circuit} {
         wire 1 [get vss$k cont] $x
 
         # mid node of the n stack joins across the restore p column
-        rect m1 [get tie$k cont] [lindex [get tie$k m1n] 0] \
-            [expr {[get mid$k cont] + [rule cont]}] [expr {[lindex [get tie$k m1n] 0] + [rule m1_width] + 2 * [rule m1_endcap]}]
+        set bottom [lindex [get tie$k m1n] 0]
+        set top [expr {$bottom + [rule cont] + 2 * [rule m1_endcap]}]
+        rect m1 [get tie$k cont] $bottom [expr {[get mid$k cont] + [rule cont]}] $top
 
         # input gate and the wire from the previous node
         # The contact sits left of the gate, so the landing keeps M1.b from the node strap
@@ -102,8 +103,9 @@ proc flare::cells::sensor::draw {params circuit} {
         set x [expr {[get input$k left] - [rule input_offset]}]
         gate_column input$k 2 $x
         strap node$k
+        # the TEST pin grows upwards, away from the restore p landing on track 1
         if {$previous eq ""} {
-            pin TEST $x 2 80 440
+            pin TEST $x 2 $half 440
         } else {
             wire 2 [get $previous cont] $x
         }
