@@ -3,7 +3,7 @@ namespace eval flare::circuit {
     variable latches {
         standard {
             clear    {500 130}
-            keep     {150 500}
+            keep     {150 1000}
             feedback_n {300 130}
             feedback_p {700 130}
             out_n    {500 130}
@@ -45,17 +45,24 @@ proc flare::circuit::sensor {params} {
     set preset [dict get $params latch]
     set devices {}
 
-    # string of current-starved stages
-    # The restore devices sit on the rail side with their gates on the opposite rail,
-    # so they limit the restoring current without loading the previous node.
+    # string of stages starved on the side that holds the idle level
+    # With TEST low an odd node idles high and an even node low. Only the device pair that
+    # restores that level carries the restore device, with its gate on the opposite rail, so
+    # a hit is restored slowly while the next stage still switches at full strength.
     set input TEST
     for {set k 1} {$k <= $stages} {incr k} {
         set node n$k
-        lappend devices \
-            [device MNR$k n mn$k VDD VSS $restore_w $restore_l] \
-            [device MNC$k n $node $input mn$k $collect_w 130] \
-            [device MPR$k p mp$k VSS VDD $restore_w $restore_l] \
-            [device MPC$k p $node $input mp$k $collect_w 130]
+        if {$k % 2} {
+            lappend devices \
+                [device MPR$k p mp$k VSS VDD $restore_w $restore_l] \
+                [device MPC$k p $node $input mp$k $collect_w 130] \
+                [device MNC$k n $node $input VSS $collect_w 130]
+        } else {
+            lappend devices \
+                [device MNR$k n mn$k VDD VSS $restore_w $restore_l] \
+                [device MNC$k n $node $input mn$k $collect_w 130] \
+                [device MPC$k p $node $input VDD $collect_w 130]
+        }
         set input $node
     }
 

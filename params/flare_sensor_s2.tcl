@@ -3,7 +3,7 @@ family    sensor
 kit       ihp-sg13g2
 stages    2
 restore_w 0.15
-restore_l 0.80
+restore_l 0.50
 collect_w 0.15
 set_w     0.30
 latch     standard

@@ -23,20 +23,27 @@ proc flare::cells::sensor::draw {params circuit} {
     set stages [dict get $params stages]
     set half [expr {[rule m1_width] / 2}]
 
-    # string stages: rail contact, restore n, tie column, restore p, mid contact, collect gate, node
+    # string stages: rail contact, restore gate, mid column, input gate, node
+    # Odd stages restore through the p side and even stages through the n side.
     for {set k 1} {$k <= $stages} {incr k} {
-        set restore_w [size_of $circuit MNR$k w]
-        set restore_l [size_of $circuit MNR$k l]
+        set restore [expr {$k % 2 ? "MPR$k" : "MNR$k"}]
+        set restore_w [size_of $circuit $restore w]
+        set restore_l [size_of $circuit $restore l]
         set collect_w [size_of $circuit MNC$k w]
         if {$k > 1} {
             slot break$k [rule activ_space] none none
         }
-        contact_slot vss$k VSS "" $edge $gate
-        slot restore_n$k $restore_l [list gate $restore_w] none
-        contact_slot tie$k mn$k VDD $gate $gate
-        slot restore_p$k $restore_l none [list gate $restore_w]
-        contact_slot mid$k mn$k "" $gate $gate
-        change mid$k p gap
+        if {$k % 2} {
+            contact_slot rail$k "" VDD $edge $gate
+            slot restore$k $restore_l none [list gate $restore_w]
+            contact_slot mid$k VSS "" $gate $gate
+            change mid$k p gap
+        } else {
+            contact_slot rail$k VSS "" $edge $gate
+            slot restore$k $restore_l [list gate $restore_w] none
+            contact_slot mid$k "" VDD $gate $gate
+            change mid$k n gap
+        }
         slot input$k [rule poly_width] [list gate $collect_w] [list gate $collect_w]
         contact_slot node$k n$k n$k $gate $edge
     }
@@ -77,25 +84,21 @@ proc flare::cells::sensor::draw {params circuit} {
     # string wiring
     set previous ""
     for {set k 1} {$k <= $stages} {incr k} {
-        to_rail vss$k n [expr {[flare::rules::track 1] + $half}]
-        to_rail tie$k p
-
-        # restore n gate to VDD through the tie column
-        gate_column restore_n$k 4
-        set x [centre restore_n$k]
-        rect m1 [expr {$x - $half}] [expr {[flare::rules::track 4] - $half}] \
-            [expr {[get tie$k cont] + [rule cont]}] [rule row_height]
-
-        # restore p gate to VSS through the rail column
-        # A short gate keeps its contact pad inside its right edge, clear of the input's pad.
-        set x [expr {min([centre restore_p$k], [get restore_p$k right] - 150)}]
-        gate_column restore_p$k 1 $x
-        wire 1 [get vss$k cont] $x
-
-        # mid node of the n stack joins across the restore p column
-        set bottom [lindex [get tie$k m1n] 0]
-        set top [expr {$bottom + [rule cont] + 2 * [rule m1_endcap]}]
-        rect m1 [get tie$k cont] $bottom [expr {[get mid$k cont] + [rule cont]}] $top
+        if {$k % 2} {
+            # restore p gate to VSS through the mid column's tie
+            to_rail rail$k p
+            set x [expr {min([centre restore$k], [get restore$k right] - 150)}]
+            gate_column restore$k 1 $x
+            to_rail mid$k n [expr {[flare::rules::track 1] + $half}]
+            wire 1 $x [expr {[get mid$k cont] + [rule cont]}]
+        } else {
+            # restore n gate to VDD through the mid column's tie
+            to_rail rail$k n
+            set x [expr {min([centre restore$k], [get restore$k right] - 150)}]
+            gate_column restore$k 4 $x
+            to_rail mid$k p [expr {[flare::rules::track 4] - $half}]
+            wire 4 $x [expr {[get mid$k cont] + [rule cont]}]
+        }
 
         # input gate and the wire from the previous node
         # The contact sits left of the gate, so the landing keeps M1.b from the node strap
@@ -103,6 +106,7 @@ proc flare::cells::sensor::draw {params circuit} {
         set x [expr {[get input$k left] - [rule input_offset]}]
         gate_column input$k 2 $x
         strap node$k
+
         # the TEST pin grows upwards, away from the restore p landing on track 1
         if {$previous eq ""} {
             pin TEST $x 2 $half 440
