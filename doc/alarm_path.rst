@@ -76,25 +76,33 @@ Events
 Boot sequence
 -------------
 
-The boot controller must run the following steps in this order:
+The flags reach the controller only through the OR tree, which is high when any one flag is high. The self-test therefore drives ``TEST`` of one sensor group at a time, and the boot controller runs the following steps in this order:
 
-1. Clear, and check that every flag is low.
-2. Pulse ``TEST``, and check that every flag is high.
+1. Clear, and check that the OR tree output is low, which shows every flag low.
+2. For each group in turn, pulse its ``TEST`` and check that the OR tree output rises, then clear and check that it is low again.
 3. Clear again to arm the monitor.
 
-The first clear is needed because every flag powers up set, so a dead sensor would pass a self-test that only looks for a high flag. The controller holds the alarm to the consumer asserted from power-up until the arming clear, although the first clear releases ``ALARM_N`` of the voter.
+The first clear is needed because every flag powers up set, so a dead sensor would pass a self-test that only looks for a high flag. A group is as small as the block's self-test wiring allows, and a dead sensor is found down to its group. The controller holds the alarm to the consumer asserted from power-up until the arming clear. This armed state is triplicated like ``REQ``, and the path bench hits it like every other junction of the alarm path, so one upset of it can neither assert nor release the consumer's alarm.
 
 Clear request
 -------------
 
-The controller must hold ``REQ`` high until the longer delay path of ``flare_clear_1`` has switched at the slowest corner. A request that ends earlier but after the filter time lets ``CLR_N`` rise and fall again when the longer path catches up, and this second clear pulse erases an alarm raised between the two. The request must not be longer than this, because the sensors are blind while ``CLR_N`` is low. The datasheet states the blind window from the fall of ``CLR_N`` to its final rise.
+The controller must hold ``REQ`` high until the longer delay path of ``flare_clear_1`` has switched at the slowest corner and on every mismatch sample, with a stated margin. A request that ends earlier but after the filter time lets ``CLR_N`` rise and fall again when the longer path catches up, and this second clear pulse erases an alarm raised between the two. The request must not be longer than this, because the sensors are blind while ``CLR_N`` is low.
+
+The blind window begins before ``CLR_N`` falls. A flag raised shortly before the clear is erased before ``ALARM_N`` has been low for the qualification time, so the window starts the qualification time plus the delay from a sensor to ``ALARM_N`` before the fall of ``CLR_N``, with the delays at the slowest corner. It ends at the final rise of ``CLR_N``. The datasheet states the window so.
 
 Placement of the branches
 -------------------------
 
-A branch is one ``flare_alarm_1`` with its own ``flare_clear_1``. The placement must fix the three branches apart by more than the laser spot plus the collection range, so that one shot reaches at most one branch. The distance is checked on the final placement of the block.
+A branch is one ``flare_alarm_1`` with its own ``flare_clear_1``. The placement must fix the three branches apart by a distance given as a number in the block's configuration, greater than the laser spot plus the collection range, so that one shot reaches at most one branch. The distance is checked on the final placement of the block. The points that all branches share are the ``REQ`` drivers, the tree that carries the first clear cell's ``CLR_N`` to the sensors, and the controller's comparison of the ``Q`` outputs. Each of them is listed in the block's documentation with the filter or hardening that keeps one hit on it from clearing or setting more than one latch.
 
 Repair of a masked upset
 ------------------------
 
-The three ``Q`` outputs are also routed to the controller. When they disagree for longer than the qualification time, one latch has been upset and the voter is masking it, and a later hit on another branch would then complete a false or lost alarm. The controller must repair the latch. It requests a clear if ``ALARM_N`` is high, and it pulses ``TEST`` if ``ALARM_N`` is low, which sets every latch again through the sensors and the OR tree.
+The three ``Q`` outputs are also routed to the controller. When they disagree for longer than the qualification time, one latch has been upset and the voter is masking it, and a later hit on another branch would then complete a false or lost alarm. The controller repairs the latch under three rules:
+
+- A repair never uses a clear that reaches the sensors, because a latch hit would otherwise open a blind window at a time the attacker chooses. It clears only the disagreeing latch, or it pulses ``TEST`` when ``ALARM_N`` is low, which sets every latch again through the sensors and the OR tree.
+- The attempts are bounded. A latch that still disagrees after them, for example under a held beam, leads to an alarm.
+- The repair decision is triplicated like ``REQ``.
+
+The first clear cell also clears the sensors, so a repair of the first latch needs a clear output of that cell which does not reach them. How the cell provides it is decided with the clear cell.

@@ -111,11 +111,11 @@ A second reading of the plan and the specification found six further cases. They
      - ``block:boot_self_test``
    * - 2
      - The threshold rows pass when only one junction of the string detects, because the least charge over the junctions proves only the lower limit of the window.
-     - An added row for each class holds the greatest critical charge over the string junctions to the class maximum.
-     - ``flare:spec:s1_threshold_max``, ``flare:spec:s2_threshold_max``, ``flare:spec:s3_threshold_max``
+     - An added row for each class counts the reverse-biased string junctions that a laser hit of the class maximum leaves without a flag, and allows none. The review of the change below replaced a first form of this row, which bisected the greatest charge.
+     - ``flare:spec:s1_every_junction``, ``flare:spec:s2_every_junction``, ``flare:spec:s3_every_junction``
    * - 3
      - A clear request of the planned length gives two clear pulses, and the second erases a real alarm raised between them.
-     - ``REQ`` stays high until the longer delay path has switched at the slowest corner. The blind window is stated up to the final rise of ``CLR_N``.
+     - ``REQ`` stays high until the longer delay path has switched at the slowest corner. The blind window is stated up to the final rise of ``CLR_N``, and the review below moved its start before the fall of ``CLR_N``.
      - ``flare:spec:clear_single_pulse``
    * - 4
      - The screening run cannot rank junctions, because one run at a fixed charge tells only whether each junction upsets.
@@ -129,3 +129,61 @@ A second reading of the plan and the specification found six further cases. They
      - A latch upset that the voter masks is never repaired, so a later hit on another branch completes a false or lost alarm.
      - The three ``Q`` outputs are routed to the controller. When they disagree for more than 4 ns, the controller requests a clear if ``ALARM_N`` is high or pulses ``TEST`` if it is low.
      - ``block:latch_repair``
+
+Review of the sensor circuit and the alarm-path rules
+-----------------------------------------------------
+
+The sensor circuit and the rules that the second reading added were reviewed by working failing cases through them, given only the requirements and the change. Findings 1, 2 and 5 rest on ngspice runs of the reviewer's own on the schematic and extracted netlists of the cells as they then were, and the others on reading. The sensor at that time starved both sides of every stage, and the fix of finding 1 has not been reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - ``flare_sensor_s1`` missed its window on the extracted netlist at every corner, with its least critical charge above 4.0 fC. Starving both sides of a stage with the same device cancels out, because a weaker restore also slows the next stage that must pass the pulse on, and the long restore devices lengthened the wire of the first node.
+     - serious
+     - Each stage is starved only on the side that holds its idle level, so the next stage switches at full strength, and each stage has one restore device instead of two. The sizes of the three classes are set with the bench.
+     - ``flare:spec:s1_threshold`` and the rows of the other classes
+   * - 2
+     - The first form of the added maximum rows failed s2 and s3, which meet their locked windows, because a hit on the last string node must lift it well past half the supply before the ratioed latch sets. A greatest charge is also not what the bench measures, since only the three weakest junctions are bisected.
+     - serious
+     - The rows count the junctions that a hit of the class maximum leaves without a flag. The latch keeper is weaker, which lowers the set threshold. Whether the last node meets the count is decided with the bench.
+     - ``flare:spec:s1_every_junction`` and the rows of the other classes
+   * - 3
+     - The boot self-test could not see each flag. The flags reach the controller only through the OR tree, so one live sensor among dead ones passes the check that every flag is high.
+     - serious
+     - The self-test drives ``TEST`` one sensor group at a time and watches the OR tree output, with a clear between groups.
+     - ``block:boot_self_test``
+   * - 4
+     - The repair of a masked upset opened blind windows. A shot on one latch made the controller clear the sensors at a time the attacker chose, a held beam repeated the clears without limit, and the repair decision itself was not hardened.
+     - serious
+     - A repair never uses a clear that reaches the sensors, its attempts are bounded before an alarm, and its decision is triplicated.
+     - ``block:latch_repair``
+   * - 5
+     - The stated blind window missed the time before ``CLR_N`` falls. A flag raised up to about 4 ns before the fall is erased before ``ALARM_N`` has been low for the qualification time.
+     - serious
+     - The window starts the qualification time plus the delay from a sensor to ``ALARM_N`` before the fall of ``CLR_N``, at the slowest corner.
+     - ``block:blind_window``
+   * - 6
+     - The single-pulse row named no request length, no margin and no mismatch samples, so it could pass by construction on the nominal netlist and fail on a slower sample.
+     - minor
+     - The row runs on 30 mismatch samples, and the request is the controller's length with a stated margin over the longer path.
+     - ``flare:spec:clear_single_pulse``
+   * - 7
+     - Holding the consumer's alarm until arming adds an armed state after the voter, and one upset of it would assert the alarm.
+     - minor
+     - The armed state is triplicated and is hit by the path bench.
+     - ``block:boot_self_test``, ``flare:spec:path_errors``
+   * - 8
+     - The branch spacing rule gave no distance, so its check could not decide, and it left out the points that all branches share.
+     - minor
+     - The distance is a number in the block's configuration, and each shared point is listed with the filter or hardening that covers it.
+     - ``block:branch_spacing``
+
+The review also ran cases that held on the cells as they then were: the flags powered up set at the cold and slow corners, no flag was raised by 10 % supply steps with 50 ps edges at the cold corner, clear dominated a hit near the fall of ``CLR_N``, and a hit on the flag latch's storage node needed no less charge than the string of s1 and s2. For s3 the storage node was more sensitive than the string at the typical and slow corners, inside the class window. These runs are not part of CI, and the rows that will judge them are ``flare:spec:powerup``, ``flare:spec:s1_quiet`` and the quiet rows of the other classes.
+
