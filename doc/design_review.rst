@@ -133,7 +133,7 @@ A second reading of the plan and the specification found six further cases. They
 Review of the sensor circuit and the alarm-path rules
 -----------------------------------------------------
 
-The sensor circuit and the rules that the second reading added were reviewed by working failing cases through them, given only the requirements and the change. Findings 1, 2 and 5 rest on ngspice runs of the reviewer's own on the schematic and extracted netlists of the cells as they then were, and the others on reading. The sensor at that time starved both sides of every stage, and the fix of finding 1 has not been reviewed again.
+The sensor circuit and the rules that the second reading added were reviewed by working failing cases through them, given only the requirements and the change. Findings 1, 2 and 5 rest on ngspice runs of the reviewer's own on the schematic and extracted netlists of the cells as they then were, and the others on reading. The sensor at that time starved both sides of every stage. The fix of finding 1 was reviewed again, in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The sensor circuit and the rules that the second reading added were reviewed by 
    * - 2
      - The first form of the added maximum rows failed s2 and s3, which meet their locked windows, because a hit on the last string node must lift it well past half the supply before the ratioed latch sets. A greatest charge is also not what the bench measures, since only the three weakest junctions are bisected.
      - serious
-     - The rows count the junctions that a hit of the class maximum leaves without a flag. The latch keeper is weaker, which lowers the set threshold. Whether the last node meets the count is decided with the bench.
+     - The rows count the junctions that a hit of the class maximum leaves without a flag. The latch's p keeper is weaker, which lowers the set threshold. Whether the last node meets the count is decided with the bench.
      - ``flare:spec:s1_every_junction`` and the rows of the other classes
    * - 3
      - The boot self-test could not see each flag. The flags reach the controller only through the OR tree, so one live sensor among dead ones passes the check that every flag is high.
@@ -186,4 +186,46 @@ The sensor circuit and the rules that the second reading added were reviewed by 
      - ``block:branch_spacing``
 
 The review also ran cases that held on the cells as they then were: the flags powered up set at the cold and slow corners, no flag was raised by 10 % supply steps with 50 ps edges at the cold corner, clear dominated a hit near the fall of ``CLR_N``, and a hit on the flag latch's storage node needed no less charge than the string of s1 and s2. For s3 the storage node was more sensitive than the string at the typical and slow corners, inside the class window. These runs are not part of CI, and the rows that will judge them are ``flare:spec:powerup``, ``flare:spec:s1_quiet`` and the quiet rows of the other classes.
+
+Review of the starved stages and the latch
+------------------------------------------
+
+The sensor after the fix above, with each stage starved on one side and a weaker latch keeper, was reviewed in the same way. All findings rest on the reviewer's ngspice runs on the extracted netlists, with mismatch samples for findings 3 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - A hit on ``qb`` erased a set flag at 10 fC to 16 fC, below the s3 class maximum, because the weaker keeper also held ``qb`` low in the set state. No row hit the set state.
+     - serious
+     - The n keeper is strong and reaches VSS through a device of its own gated by ``CLR_N``, so a clear does not fight it. Added rows count the junctions whose hit of the class maximum erases a set flag.
+     - ``flare:spec:s1_flag_kept`` and the rows of the other classes
+   * - 2
+     - The last string node misses a hit of the class maximum in all three classes, because its n restore device, as large as the p restore device of the first node, is about twice as strong.
+     - serious
+     - None yet. The n restore device needs a length of its own, which the parameter set does not have, and the ratio is set per class with the bench.
+     - ``flare:spec:s1_every_junction`` and the rows of the other classes
+   * - 3
+     - The s1 threshold sits on its upper limit, and 11 of 30 mismatch samples at the typical corner were above 4.0 fC.
+     - minor
+     - None yet. The s1 sizes are set with the bench.
+     - ``flare:spec:s1_threshold_mc``
+   * - 4
+     - In s3 a hit on the latch's ``qb`` with the flag clear set the flag at 5.0 fC to 5.2 fC at the slow corner, below the string's least charge and just above the class minimum, while the rows speak of the string's junctions only.
+     - minor
+     - The bench hits every junction of the cell, latch included.
+     - ``bench:charge_injection``
+   * - 5
+     - With ``TEST`` high the flag is set before any hit, so a bench that used that state would report a critical charge of 0, and with ``CLR_N`` also low every junction would count as missed.
+     - minor
+     - The bench uses ``TEST`` low and ``CLR_N`` high, with the flag clear and set, and lists the other states as not used.
+     - ``bench:charge_injection``
+
+Cases that held in this review: the flags powered up set for ramps from 50 ps to 1 us, no flag was raised or lost under 10 % supply steps with 50 ps edges, and the spread of the least charge over 30 samples was between 0.030 and 0.039 of its mean. A 50 ps ``TEST`` pulse set the flag at the typical corner, while s3 at the cold corner needs more than 100 ps and s1 at the slow corner needs 1.6 ns after ``TEST`` falls before a clear holds. These are the minimum pulse width and recovery that the characteriser states. These runs are not part of CI.
 

@@ -2,12 +2,14 @@ namespace eval flare::circuit {
     # flag latch presets, sizes in nm as {w l}
     variable latches {
         standard {
-            clear    {500 130}
-            keep     {150 1000}
+            clear      {500 130}
+            keep_p     {150 1000}
+            keep_n     {300 130}
+            hold       {300 130}
             feedback_n {300 130}
-            feedback_p {700 130}
-            out_n    {500 130}
-            out_p    {700 130}
+            feedback_p {650 130}
+            out_n      {500 130}
+            out_p      {650 130}
         }
     }
     variable models {n sg13_lv_nmos p sg13_lv_pmos}
@@ -67,22 +69,22 @@ proc flare::circuit::sensor {params} {
     }
 
     # flag latch, set through the string, cleared by CLR_N
-    lassign [latch_size $preset clear] clear_w clear_l
-    lassign [latch_size $preset keep] keep_w keep_l
-    lassign [latch_size $preset feedback_n] feedback_nw feedback_nl
-    lassign [latch_size $preset feedback_p] feedback_pw feedback_pl
-    lassign [latch_size $preset out_n] out_nw out_nl
-    lassign [latch_size $preset out_p] out_pw out_pl
+    # The n keeper holds a set flag through its own CLR_N device, so a clear does not fight
+    # it and it can be strong enough that a hit on qb does not erase the flag.
+    foreach part {clear keep_p keep_n hold feedback_n feedback_p out_n out_p} {
+        lassign [latch_size $preset $part] width($part) length($part)
+    }
     lappend devices \
         [device MNE n enable CLR_N VSS $set_w 130] \
         [device MNS n qb $input enable $set_w 130] \
-        [device MPL p qb CLR_N VDD $clear_w $clear_l] \
-        [device MNK n qb q VSS $keep_w $keep_l] \
-        [device MPK p qb q VDD $keep_w $keep_l] \
-        [device MNF n q qb VSS $feedback_nw $feedback_nl] \
-        [device MPF p q qb VDD $feedback_pw $feedback_pl] \
-        [device MNO n FLAG qb VSS $out_nw $out_nl] \
-        [device MPO p FLAG qb VDD $out_pw $out_pl]
+        [device MPL p qb CLR_N VDD $width(clear) $length(clear)] \
+        [device MPK p qb q VDD $width(keep_p) $length(keep_p)] \
+        [device MNK n qb q hold $width(keep_n) $length(keep_n)] \
+        [device MNH n hold CLR_N VSS $width(hold) $length(hold)] \
+        [device MNF n q qb VSS $width(feedback_n) $length(feedback_n)] \
+        [device MPF p q qb VDD $width(feedback_p) $length(feedback_p)] \
+        [device MNO n FLAG qb VSS $width(out_n) $length(out_n)] \
+        [device MPO p FLAG qb VDD $width(out_p) $length(out_p)]
 
     dict create cell [dict get $params cell] \
         ports {{TEST input} {CLR_N input} {FLAG output} {VDD inout} {VSS inout}} \

@@ -32,12 +32,16 @@ namespace eval flare::rules {
         pin_width       260   {V1.a and V1.c}
         input_offset    50    M1.b
         gate_pad_space  270   Gat.b
+        cont_gate_bridge 350   Gat.b
+        cont_gate_pad   250   Gat.b
     }
 
     # cont_gate is Cnt.f plus room for a contact pad beside a narrower channel, so the pad
     # keeps Gat.d from the gate's end cap. cont_gate_wire keeps M1.b between a gate contact's
     # landing and the next strap, and gate_pad_space lets two neighbouring gates carry contact
-    # pads on different tracks, each pad keeping Gat.b from the other gate.
+    # pads on different tracks, each pad keeping Gat.b from the other gate. cont_gate_bridge and
+    # cont_gate_pad place a contact column that carries gate contact pads of its own (the
+    # storage node's poly bridge) clear of the gates and pads on either side.
     # nmos_base keeps the n gates pSD.j from the substrate tie's pSD, and pmos_base keeps the
     # p gates pSD.i inside the pSD that stops short of the NWell tie. band_width is the widest
     # device a band holds with the gate contact tracks clear of it.

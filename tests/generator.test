@@ -67,7 +67,7 @@ test generator-1.4 "the netlist has the circuit's devices and no absolute path i
     }
     set circuit [flare::circuit::build [flare::params::read $::params] params/flare_sensor_s3.tcl]
     list [expr {$devices == [llength [dict get $circuit devices]]}] $devices $absolute
-} -result {1 15 0}
+} -result {1 16 0}
 
 # a failing run keeps what was there
 test generator-2.1 "a bad parameter set leaves the previous views untouched" -setup {

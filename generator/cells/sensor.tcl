@@ -49,27 +49,26 @@ proc flare::cells::sensor::draw {params circuit} {
     }
 
     # flag latch
-    set set_w [size_of $circuit MNS w]
-    set clear_w [size_of $circuit MPL w]
-    set keep_w [size_of $circuit MNK w]
-    set keep_l [size_of $circuit MNK l]
-    set feedback_nw [size_of $circuit MNF w]
-    set feedback_pw [size_of $circuit MPF w]
-    set out_nw [size_of $circuit MNO w]
-    set out_pw [size_of $circuit MPO w]
+    foreach device {MNS MPL MPK MNK MNH MNF MPF MNO MPO} {
+        set device_width($device) [size_of $circuit $device w]
+        set device_length($device) [size_of $circuit $device l]
+    }
     slot latch_break [rule activ_space] none none
     contact_slot rail_left VSS VDD $edge $gate
-    slot clear [rule poly_width] [list gate $set_w] [list gate $clear_w]
+    slot clear [rule poly_width] [list gate $device_width(MNS)] [list gate $device_width(MPL)]
     slot enable [rule gate_pad_space] gap through
-    slot set [rule poly_width] [list gate $set_w] through
-    contact_slot storage qb qb $wired $gate
-    slot keep $keep_l [list gate $keep_w] [list gate $keep_w]
+    slot set [rule poly_width] [list gate $device_width(MNS)] through
+    contact_slot storage qb qb [rule cont_gate_bridge] [rule cont_gate_pad]
+    slot keep_p $device_length(MPK) through [list gate $device_width(MPK)]
+    slot keep_n $device_length(MNK) [list gate $device_width(MNK)] through
+    slot hold_gap [rule gate_pad_space] gap through
+    slot hold $device_length(MNH) [list gate $device_width(MNH)] through
     contact_slot rail_middle VSS VDD $gate $gate
-    slot feedback [rule poly_width] [list gate $feedback_nw] [list gate $feedback_pw]
+    slot feedback $device_length(MNF) [list gate $device_width(MNF)] [list gate $device_width(MPF)]
     contact_slot held q q $wired $edge
     slot out_break [rule activ_space] none none
     contact_slot flag FLAG FLAG $edge $gate
-    slot output [rule poly_width] [list gate $out_nw] [list gate $out_pw]
+    slot output $device_length(MNO) [list gate $device_width(MNO)] [list gate $device_width(MPO)]
     contact_slot rail_right VSS VDD $gate $edge
 
     # stretch the last column to the cell edge so its pSD meets the neighbour's
@@ -131,18 +130,38 @@ proc flare::cells::sensor::draw {params circuit} {
     gate_column set 4
     wire 4 [get $previous cont] [centre set]
 
-    strap storage
-    gate_column keep 4
-    gate_column feedback 2
-    wire 2 [get storage cont] [centre feedback]
+    # storage node: its n and p contacts join through a poly bridge from track 1 to track 3,
+    # which lets the clear wire on track 2 pass to the keeper's CLR_N device
+    set x [expr {[get storage cont] + [rule cont] / 2}]
+    lassign [get storage m1n] bottom
+    rect m1 [get storage cont] $bottom [expr {[get storage cont] + [rule cont]}] [flare::rules::track 1]
+    lassign [get storage m1p] bottom top
+    rect m1 [get storage cont] [flare::rules::track 3] [expr {[get storage cont] + [rule cont]}] $top
+    gate_contact storage 1 $x
+    gate_contact storage 3 $x
+    rect poly [expr {$x - [rule cont] / 2}] [flare::rules::track 1] \
+        [expr {$x + [rule cont] / 2}] [flare::rules::track 3]
+
+    # both keeper gates share one poly, which the set flag's q wire reaches on track 4
+    lassign [poly_span keep_p] bottom top
+    gate_poly keep_p [expr {[flare::rules::track 4] - [rule cont] / 2 - [rule poly_cont]}] $top
+    gate_contact keep_p 4
+    lassign [poly_span keep_n] bottom top
+    gate_poly keep_n $bottom [expr {[flare::rules::track 4] + [rule cont] / 2 + [rule poly_cont]}]
+
+    gate_column hold 2
+    wire 2 [centre clear] [centre hold]
+
+    gate_column feedback 1
+    wire 1 $x [centre feedback]
 
     strap held
-    wire 4 [get held cont] [centre keep]
+    wire 4 [get held cont] [centre keep_p]
 
     # output gate shares the storage node through a poly bridge
     lassign [poly_span output] bottom top
     gate_poly output $bottom $top
-    set y [flare::rules::track 2]
+    set y [flare::rules::track 1]
     rect poly [centre feedback] [expr {$y - 100}] [get output right] [expr {$y + 100}]
 
     set pin [strap flag 50]
