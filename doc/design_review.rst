@@ -145,7 +145,7 @@ The sensor circuit and the rules that the second reading added were reviewed by 
      - Fix
      - Test, run or pending row
    * - 1
-     - ``flare_sensor_s1`` missed its window on the extracted netlist at every corner, with its least critical charge above 4.0 fC. Starving both sides of a stage with the same device cancels out, because a weaker restore also slows the next stage that must pass the pulse on, and the long restore devices lengthened the wire of the first node.
+     - ``flare_sensor_s1`` missed its window on the extracted netlist at every corner, with its least critical charge above the class maximum. Starving both sides of a stage with the same device cancels out, because a weaker restore also slows the next stage that must pass the pulse on, and the long restore devices lengthened the wire of the first node.
      - serious
      - Each stage is starved only on the side that holds its idle level, so the next stage switches at full strength, and each stage has one restore device instead of two. The sizes of the three classes are set with the bench.
      - ``flare:spec:s1_threshold`` and the rows of the other classes
@@ -165,7 +165,7 @@ The sensor circuit and the rules that the second reading added were reviewed by 
      - A repair never uses a clear that reaches the sensors, its attempts are bounded before an alarm, and its decision is triplicated.
      - ``block:latch_repair``
    * - 5
-     - The stated blind window missed the time before ``CLR_N`` falls. A flag raised up to about 4 ns before the fall is erased before ``ALARM_N`` has been low for the qualification time.
+     - The stated blind window missed the time before ``CLR_N`` falls. A flag raised less than the qualification time before the fall is erased before ``ALARM_N`` has been low for that time.
      - serious
      - The window starts the qualification time plus the delay from a sensor to ``ALARM_N`` before the fall of ``CLR_N``, at the slowest corner.
      - ``block:blind_window``
@@ -202,7 +202,7 @@ The sensor after the fix above, with each stage starved on one side and a weaker
      - Fix
      - Test, run or pending row
    * - 1
-     - A hit on ``qb`` erased a set flag at 10 fC to 16 fC, below the s3 class maximum, because the weaker keeper also held ``qb`` low in the set state. No row hit the set state.
+     - A hit on ``qb`` erased a set flag with less charge than the s3 class maximum, because the weaker keeper also held ``qb`` low in the set state. No row hit the set state.
      - serious
      - The n keeper is strong and reaches VSS through a device of its own gated by ``CLR_N``, so a clear does not fight it. Added rows count the junctions whose hit of the class maximum erases a set flag.
      - ``flare:spec:s1_flag_kept`` and the rows of the other classes
@@ -212,12 +212,12 @@ The sensor after the fix above, with each stage starved on one side and a weaker
      - None yet. The n restore device needs a length of its own, which the parameter set does not have, and the ratio is set per class with the bench.
      - ``flare:spec:s1_every_junction`` and the rows of the other classes
    * - 3
-     - The s1 threshold sits on its upper limit, and 11 of 30 mismatch samples at the typical corner were above 4.0 fC.
+     - The s1 threshold sits on its upper limit, and about a third of 30 mismatch samples at the typical corner were above it.
      - minor
      - None yet. The s1 sizes are set with the bench.
      - ``flare:spec:s1_threshold_mc``
    * - 4
-     - In s3 a hit on the latch's ``qb`` with the flag clear set the flag at 5.0 fC to 5.2 fC at the slow corner, below the string's least charge and just above the class minimum, while the rows speak of the string's junctions only.
+     - In s3 a hit on the latch's ``qb`` with the flag clear set the flag with less charge than any string junction at the slow corner, just above the class minimum, while the rows speak of the string's junctions only.
      - minor
      - The bench hits every junction of the cell, latch included.
      - ``bench:charge_injection``
@@ -227,5 +227,5 @@ The sensor after the fix above, with each stage starved on one side and a weaker
      - The bench uses ``TEST`` low and ``CLR_N`` high, with the flag clear and set, and lists the other states as not used.
      - ``bench:charge_injection``
 
-Cases that held in this review: the flags powered up set for ramps from 50 ps to 1 us, no flag was raised or lost under 10 % supply steps with 50 ps edges, and the spread of the least charge over 30 samples was between 0.030 and 0.039 of its mean. A 50 ps ``TEST`` pulse set the flag at the typical corner, while s3 at the cold corner needs more than 100 ps and s1 at the slow corner needs 1.6 ns after ``TEST`` falls before a clear holds. These are the minimum pulse width and recovery that the characteriser states. These runs are not part of CI.
+Cases that held in this review: the flags powered up set over a range of supply ramps, no flag was raised or lost under the quiet rows' supply steps, and the spread of the least charge over 30 samples stayed well inside the specification's limit. A short ``TEST`` pulse set the flag, and the shortest one and the time after ``TEST`` falls before a clear holds differ by corner. These are the minimum pulse width and recovery that the characteriser states. The reviewer's decks are not kept in the project and these runs are not part of CI, so the figures stand in no document here.
 

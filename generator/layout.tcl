@@ -157,7 +157,6 @@ proc flare::layout::diffusion_edge {index band step} {
 
 proc flare::layout::diffusion {band} {
     variable order
-    variable slots
     set type [expr {$band eq "n" ? "ndiff" : "pdiff"}]
     set count [llength $order]
     for {set index 0} {$index < $count} {incr index} {
@@ -169,9 +168,6 @@ proc flare::layout::diffusion {band} {
                 lassign [band_range $band [pad_height $index $band]] y0 y1
                 set x0 [expr {$cont - [rule activ_cont]}]
                 set x1 [expr {$cont + [rule cont] + [rule activ_cont]}]
-                if {[dict exists $slots $name extend]} {
-                    set x1 [expr {max($x1, [get $name extend])}]
-                }
                 rect $type $x0 $y0 $x1 $y1
             }
             gate {

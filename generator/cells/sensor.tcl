@@ -22,6 +22,7 @@ proc flare::cells::sensor::draw {params circuit} {
     set edge [rule activ_cont]
     set stages [dict get $params stages]
     set half [expr {[rule m1_width] / 2}]
+    set pad [expr {[rule cont] / 2 + [rule poly_cont]}]
 
     # string stages: rail contact, restore gate, mid column, input gate, node
     # Odd stages restore through the p side and even stages through the n side.
@@ -71,9 +72,7 @@ proc flare::cells::sensor::draw {params circuit} {
     slot output $device_length(MNO) [list gate $device_width(MNO)] [list gate $device_width(MPO)]
     contact_slot rail_right VSS VDD $gate $edge
 
-    # stretch the last column to the cell edge so its pSD meets the neighbour's
     set width [cell_width]
-    change rail_right extend [expr {$width - [rule edge_activ]}]
 
     diffusion n
     diffusion p
@@ -86,14 +85,14 @@ proc flare::cells::sensor::draw {params circuit} {
         if {$k % 2} {
             # restore p gate to VSS through the mid column's tie
             to_rail rail$k p
-            set x [expr {min([centre restore$k], [get restore$k right] - 150)}]
+            set x [expr {min([centre restore$k], [get restore$k right] - $pad)}]
             gate_column restore$k 1 $x
             to_rail mid$k n [expr {[flare::rules::track 1] + $half}]
             wire 1 $x [expr {[get mid$k cont] + [rule cont]}]
         } else {
             # restore n gate to VDD through the mid column's tie
             to_rail rail$k n
-            set x [expr {min([centre restore$k], [get restore$k right] - 150)}]
+            set x [expr {min([centre restore$k], [get restore$k right] - $pad)}]
             gate_column restore$k 4 $x
             to_rail mid$k p [expr {[flare::rules::track 4] - $half}]
             wire 4 $x [expr {[get mid$k cont] + [rule cont]}]
