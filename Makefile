@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(PARAMS)))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: all views extract update-views test signoff check clean
+.PHONY: all views extract kit-cells update-views test signoff check sensor-margin clean
 
 all: views extract
 
@@ -13,13 +13,17 @@ views:
 extract: views
 	$(SIGNOFF) extract signoff/flare.toml $(CELLS)
 
+# the kit's reference cells, extracted as the sensors are
+kit-cells:
+	$(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1
+
 # copies the built views over the committed ones after a change to the generator
 update-views: views
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test:
+test: kit-cells
 	$(TCLSH) tests/all.tcl
 
 signoff: views
@@ -28,6 +32,9 @@ signoff: views
 check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+sensor-margin: extract kit-cells
+	$(TCLSH) studies/sensor_margin.tcl
 
 clean:
 	rm -rf build

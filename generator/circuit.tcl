@@ -42,26 +42,44 @@ proc flare::circuit::sensor {params} {
     set stages [dict get $params stages]
     set restore_w [dict get $params restore_w]
     set restore_l [dict get $params restore_l]
+    set restore_n_l [dict get $params restore_n_l]
+    set bias_l [dict get $params bias_l]
     set collect_w [dict get $params collect_w]
     set set_w [dict get $params set_w]
     set preset [dict get $params latch]
     set devices {}
 
+    # restore gates on the rails, or on a mirror of one bias branch
+    # A restore device with its gate on a rail must be long to be weak, and the charge in
+    # its channel then follows the node it holds. A mirrored device carries the branch's
+    # small current at a low overdrive, so it holds the node with little channel charge.
+    if {$bias_l eq "rail"} {
+        set gate_p VSS
+        set gate_n VDD
+    } else {
+        set gate_p bias_p
+        set gate_n bias_n
+        lappend devices \
+            [device MPM p bias_p bias_p VDD $restore_w $restore_l] \
+            [device MNB n bias_p VDD bias_n $restore_w $bias_l] \
+            [device MNM n bias_n bias_n VSS $restore_w $restore_n_l]
+    }
+
     # string of stages starved on the side that holds the idle level
     # With TEST low an odd node idles high and an even node low. Only the device pair that
-    # restores that level carries the restore device, with its gate on the opposite rail, so
-    # a hit is restored slowly while the next stage still switches at full strength.
+    # restores that level carries the restore device, so a hit is restored slowly while the
+    # next stage still switches at full strength.
     set input TEST
     for {set k 1} {$k <= $stages} {incr k} {
         set node n$k
         if {$k % 2} {
             lappend devices \
-                [device MPR$k p mp$k VSS VDD $restore_w $restore_l] \
+                [device MPR$k p mp$k $gate_p VDD $restore_w $restore_l] \
                 [device MPC$k p $node $input mp$k $collect_w 130] \
                 [device MNC$k n $node $input VSS $collect_w 130]
         } else {
             lappend devices \
-                [device MNR$k n mn$k VDD VSS $restore_w $restore_l] \
+                [device MNR$k n mn$k $gate_n VSS $restore_w $restore_n_l] \
                 [device MNC$k n $node $input mn$k $collect_w 130] \
                 [device MPC$k p $node $input VDD $collect_w 130]
         }

@@ -252,6 +252,37 @@ proc flare::layout::to_rail {name band {reach {}}} {
     }
 }
 
+# metal from a contact column to a height between the bands
+proc flare::layout::reach {name band y} {
+    set cont [get $name cont]
+    lassign [get $name m1$band] bottom top
+    set half [expr {[rule m1_width] / 2}]
+    if {$band eq "n"} {
+        rect m1 $cont $bottom [expr {$cont + [rule cont]}] [expr {$y + $half}]
+    } else {
+        rect m1 $cont [expr {$y - $half}] [expr {$cont + [rule cont]}] $top
+    }
+}
+
+# a via from metal 1 up to a metal 2 line on a track, ends along the line
+# The Metal1 pad is wide enough for M1.d on its own.
+proc flare::layout::via {x track} {
+    set y [flare::rules::track $track]
+    set half [expr {[rule via1] / 2}]
+    set side [expr {$half + [rule via1_end]}]
+    set edge [expr {$half + [rule via1_enclosure]}]
+    set pad [expr {[rule via1_pad] / 2}]
+    rect m1 [expr {$x - $pad}] [expr {$y - $edge}] [expr {$x + $pad}] [expr {$y + $edge}]
+    rect m2 [expr {$x - $side}] [expr {$y - $half}] [expr {$x + $side}] [expr {$y + $half}]
+    rect v1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc flare::layout::line {track x0 x1} {
+    set y [flare::rules::track $track]
+    set half [expr {[rule m2_width] / 2}]
+    rect m2 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
 proc flare::layout::strap {name {widen 0}} {
     set cont [get $name cont]
     set bottom [lindex [get $name m1n] 0]
@@ -365,7 +396,7 @@ proc flare::layout::micron {nm} {
 }
 
 proc flare::layout::paint_order {} {
-    list nwell psd nsd ndiff pdiff poly m1 ndiffc pdiffc pc psc nsc
+    list nwell psd nsd ndiff pdiff poly m1 m2 ndiffc pdiffc pc psc nsc v1
 }
 
 proc flare::layout::paint {cell width ports} {

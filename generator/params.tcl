@@ -7,6 +7,8 @@ namespace eval flare::params {
             stages    stages
             restore_w width
             restore_l length
+            restore_n_l length
+            bias_l    bias
             collect_w width
             set_w     width
             latch     latch
@@ -170,6 +172,14 @@ proc flare::params::check_stages {file key value} {
         reject $file $key $value "over the maximum of $maximum"
     }
     return $count
+}
+
+# a bias device length, or rail for restore gates tied to the rails
+proc flare::params::check_bias {file key value} {
+    if {$value eq "rail"} {
+        return rail
+    }
+    size $file $key $value length
 }
 
 proc flare::params::check_width {file key value} {

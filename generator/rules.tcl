@@ -34,6 +34,11 @@ namespace eval flare::rules {
         gate_pad_space  270   Gat.b
         cont_gate_bridge 350   Gat.b
         cont_gate_pad   250   Gat.b
+        via1            200   {V1.a with Magic's 5 nm border}
+        via1_enclosure  5     V1.c
+        via1_end        45    V1.c1
+        m2_width        200   M2.a
+        via1_pad        430   {M1.d over a via's Metal1}
     }
 
     # cont_gate is Cnt.f plus room for a contact pad beside a narrower channel, so the pad

@@ -69,6 +69,25 @@ test generator-1.4 "the netlist has the circuit's devices and no absolute path i
     list [expr {$devices == [llength [dict get $circuit devices]]}] $devices $absolute
 } -result {1 16 0}
 
+test generator-1.5 "a bias length mirrors every restore gate from one branch" -body {
+    set out [file join $scratch mirror]
+    generate $out [file join $::root params flare_sensor_s1.tcl]
+    set netlist [bytes [file join $out netlist flare_sensor_s1.spice]]
+    set gates {}
+    foreach device {MMPM MMNB MMNM MMPR1 MMNR2} {
+        regexp -line "^$device \\S+ (\\S+) " $netlist -> gate
+        lappend gates $gate
+    }
+    list [regexp -all -line {^M} $netlist] $gates
+} -result {19 {bias_p VDD bias_n bias_p bias_n}}
+
+test generator-1.6 "rail restore gates take the rails and the n restore its own length" -body {
+    set netlist [bytes [file join $scratch first netlist flare_sensor_s3.spice]]
+    regexp -line {^MMPR1 \S+ (\S+) .* l=(\S+) } $netlist -> gate_p length_p
+    regexp -line {^MMNR2 \S+ (\S+) .* l=(\S+) } $netlist -> gate_n length_n
+    list $gate_p $length_p $gate_n $length_n
+} -result {VSS 0.2u VDD 1u}
+
 # a failing run keeps what was there
 test generator-2.1 "a bad parameter set leaves the previous views untouched" -setup {
     set out [file join $scratch kept]

@@ -52,15 +52,15 @@ proc rejection {key value reason} {
 # valid sets
 test params-1.1 {the typical set is read with sizes in nm} -body {
     flare::params::read [file join $cases flare_sensor_good.tcl]
-} -result {cell flare_sensor_good family sensor kit ihp-sg13g2 stages 4 restore_w 150 restore_l 1000 collect_w 500 set_w 400 latch standard}
+} -result {cell flare_sensor_good family sensor kit ihp-sg13g2 stages 4 restore_w 150 restore_l 1000 restore_n_l 1200 bias_l 2000 collect_w 500 set_w 400 latch standard}
 
 test params-1.2 {the smallest set is read} -body {
     flare::params::read [file join $cases flare_sensor_small.tcl]
-} -result {cell flare_sensor_small family sensor kit ihp-sg13g2 stages 2 restore_w 150 restore_l 130 collect_w 150 set_w 150 latch standard}
+} -result {cell flare_sensor_small family sensor kit ihp-sg13g2 stages 2 restore_w 150 restore_l 130 restore_n_l 130 bias_l 130 collect_w 150 set_w 150 latch standard}
 
 test params-1.3 {the largest set is read} -body {
     flare::params::read [file join $cases flare_sensor_large.tcl]
-} -result {cell flare_sensor_large family sensor kit ihp-sg13g2 stages 30 restore_w 650 restore_l 5000 collect_w 650 set_w 650 latch standard}
+} -result {cell flare_sensor_large family sensor kit ihp-sg13g2 stages 30 restore_w 650 restore_l 5000 restore_n_l 5000 bias_l rail collect_w 650 set_w 650 latch standard}
 
 test params-1.4 {a generated copy of the good case is read} -body {
     dict get [flare::params::read [variant stages 4]] stages
@@ -166,9 +166,34 @@ test params-3.8 {stages 09 is odd} -body {
     flare::params::read [variant stages 09]
 } -returnCodes error -result [rejection stages 09 "odd, the count must be even"]
 
+# bias device length or rail
+test params-2.30 {bias_l rail ties the restore gates to the rails} -body {
+    dict get [flare::params::read [variant bias_l rail]] bias_l
+} -result rail
+
+test params-2.31 {bias_l 5.00 is accepted} -body {
+    dict get [flare::params::read [variant bias_l 5.00]] bias_l
+} -result 5000
+
+test params-2.32 {bias_l 5.005 is over the generator maximum} -body {
+    flare::params::read [variant bias_l 5.005]
+} -returnCodes error -result [rejection bias_l 5.005 "over the generator maximum of 5 um"]
+
+test params-2.33 {bias_l 0.125 is under the kit minimum} -body {
+    flare::params::read [variant bias_l 0.125]
+} -returnCodes error -result [rejection bias_l 0.125 "under the kit minimum of 0.13 um"]
+
+test params-2.34 {bias_l Rail is neither rail nor a length} -body {
+    flare::params::read [variant bias_l Rail]
+} -returnCodes error -result [rejection bias_l Rail "not a plain decimal number"]
+
+test params-2.35 {restore_n_l 0.125 is under the kit minimum} -body {
+    flare::params::read [variant restore_n_l 0.125]
+} -returnCodes error -result [rejection restore_n_l 0.125 "under the kit minimum of 0.13 um"]
+
 # garbled values
 set garbled [list {} nan inf 0x1f { 0.2 } -0.2 1e-1 .5 +0.2 0.2. 1,5 0.2um]
-foreach key {restore_w restore_l collect_w set_w} {
+foreach key {restore_w restore_l restore_n_l bias_l collect_w set_w} {
     foreach value $garbled {
         test "params-4.1.$key.'$value'" "$key '$value' is not a plain decimal" -body {
             flare::params::read [variant $key $value]
@@ -191,7 +216,7 @@ test params-5.2 {a folder cannot be read} -body {
     flare::params::read $scratch
 } -returnCodes error -result "$scratch: cannot read the parameter set"
 
-foreach key {cell family kit stages restore_w restore_l collect_w set_w latch} {
+foreach key {cell family kit stages restore_w restore_l restore_n_l bias_l collect_w set_w latch} {
     test params-5.3.$key "a missing $key is reported" -body {
         flare::params::read [without $key]
     } -returnCodes error -result "$case: key $key: missing"

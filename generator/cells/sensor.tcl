@@ -10,6 +10,15 @@ proc flare::cells::sensor::size_of {circuit device key} {
     error "sensor: no device $device"
 }
 
+proc flare::cells::sensor::has {circuit device} {
+    foreach entry [dict get $circuit devices] {
+        if {[dict get $entry name] eq $device} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc flare::cells::sensor::nm {microns} {
     expr {int(round($microns * 1000))}
 }
@@ -23,6 +32,20 @@ proc flare::cells::sensor::draw {params circuit} {
     set stages [dict get $params stages]
     set half [expr {[rule m1_width] / 2}]
     set pad [expr {[rule cont] / 2 + [rule poly_cont]}]
+
+    # bias branch: n diode, bias device, p diode
+    set mirror [has $circuit MPM]
+    if {$mirror} {
+        set bias_w [size_of $circuit MNB w]
+        contact_slot bias_ground VSS "" $edge $gate
+        slot bias_diode_n [size_of $circuit MNM l] [list gate $bias_w] none
+        contact_slot bias_n bias_n "" $gate $gate
+        slot bias_source [size_of $circuit MNB l] [list gate $bias_w] none
+        contact_slot bias_supply bias_p VDD $gate $gate
+        slot bias_diode_p [size_of $circuit MPM l] none [list gate $bias_w]
+        contact_slot bias_p "" bias_p $gate $edge
+        slot bias_break [rule activ_space] none none
+    }
 
     # string stages: rail contact, restore gate, mid column, input gate, node
     # Odd stages restore through the p side and even stages through the n side.
@@ -79,10 +102,57 @@ proc flare::cells::sensor::draw {params circuit} {
     contacts
     row $width
 
+    # bias branch wiring
+    # The bias nets reach the restore gates on metal 2, which passes over the node
+    # straps, as the kit's sg13g2_sdfbbp_1 carries one net on metal 2.
+    if {$mirror} {
+        to_rail bias_ground n
+        set x [expr {min([centre bias_diode_n], [get bias_diode_n right] - $pad)}]
+        gate_column bias_diode_n 1 $x
+        reach bias_n n [flare::rules::track 4]
+        wire 1 $x [expr {[get bias_n cont] + [rule cont]}]
+        set bias_n_x [expr {[get bias_n cont] + [rule cont] / 2}]
+        via $bias_n_x 4
+
+        set x [expr {[get bias_source right] - $pad}]
+        gate_column bias_source 3 $x
+        to_rail bias_supply p [expr {[flare::rules::track 3] - $half}]
+        wire 3 $x [expr {[get bias_supply cont] + [rule cont]}]
+
+        reach bias_supply n [flare::rules::track 2]
+        gate_column bias_diode_p 2 [centre bias_diode_p]
+        reach bias_p p [flare::rules::track 1]
+        wire 2 [get bias_supply cont] [expr {[get bias_p cont] + [rule cont]}]
+        set bias_p_x [expr {[get bias_p cont] + [rule cont] / 2}]
+        via $bias_p_x 1
+
+        # fill the notch between the via pad and the track 2 wire of the same net
+        set y0 [flare::rules::track 1]
+        set y1 [flare::rules::track 2]
+        rect m1 [expr {$bias_p_x - [rule via1_pad] / 2}] $y0 [expr {$bias_p_x + [rule via1_pad] / 2}] $y1
+        set reach_p $bias_p_x
+        set reach_n $bias_n_x
+    }
+
     # string wiring
     set previous ""
     for {set k 1} {$k <= $stages} {incr k} {
-        if {$k % 2} {
+        if {$mirror} {
+            set x [expr {min([centre restore$k], [get restore$k right] - $pad)}]
+            if {$k % 2} {
+                to_rail rail$k p
+                to_rail mid$k n
+                gate_column restore$k 1 $x
+                via $x 1
+                set reach_p $x
+            } else {
+                to_rail rail$k n
+                to_rail mid$k p
+                gate_column restore$k 4 $x
+                via $x 4
+                set reach_n $x
+            }
+        } elseif {$k % 2} {
             # restore p gate to VSS through the mid column's tie
             to_rail rail$k p
             set x [expr {min([centre restore$k], [get restore$k right] - $pad)}]
@@ -112,6 +182,11 @@ proc flare::cells::sensor::draw {params circuit} {
             wire 2 [get $previous cont] $x
         }
         set previous node$k
+    }
+
+    if {$mirror} {
+        line 1 $bias_p_x $reach_p
+        line 4 $bias_n_x $reach_n
     }
 
     # latch wiring

@@ -4,6 +4,8 @@ kit       ihp-sg13g2
 stages    4
 restore_w 0.15
 restore_l 1.00
+restore_n_l 1.20
+bias_l    2.00
 collect_w 0.50
 set_w     0.40
 latch     standard

@@ -4,6 +4,8 @@ kit       ihp-sg13g2
 stages    30
 restore_w 0.65
 restore_l 5.00
+restore_n_l 5.00
+bias_l    rail
 collect_w 0.65
 set_w     0.65
 latch     standard

@@ -4,6 +4,8 @@ kit       ihp-sg13g2
 stages    2
 restore_w 0.15
 restore_l 0.13
+restore_n_l 0.13
+bias_l    0.13
 collect_w 0.15
 set_w     0.15
 latch     standard

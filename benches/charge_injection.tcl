@@ -1,0 +1,473 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here injection.tcl]
+source [file join $here families.tcl]
+
+proc injection::options {arguments} {
+    set options [dict create family sensor weakest {} string {} only {} reference {}]
+    foreach {key value} $arguments {
+        switch -- $key {
+            --cell {dict set options cell $value}
+            --family {dict set options family $value}
+            --reference {dict set options reference $value}
+            --weakest {dict set options weakest [split $value ,]}
+            --string {dict set options string [split $value ,]}
+            --only {dict set options only [split $value ,]}
+            default {fail "unknown option $key"}
+        }
+    }
+    if {[llength $arguments] % 2} {
+        fail "option [lindex $arguments end] has no value"
+    }
+    if {![dict exists $options cell]} {
+        fail "no --cell"
+    }
+    if {![positive [dict get $options reference]]} {
+        fail "--reference needs a charge in fC above 0"
+    }
+    return $options
+}
+
+# plain decimal numbers only, because Tcl also reads nan, inf and hex
+proc injection::positive {text} {
+    if {![regexp {^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$|^\.[0-9]+([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {$text > 0}]
+}
+
+proc injection::environment {} {
+    set result {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+        dict set result $name $::env($name)
+    }
+    if {![positive [dict get $result SIGNOFF_VDD]]} {
+        fail "SIGNOFF_VDD is no supply in volts"
+    }
+    foreach name {SIGNOFF_SEED SIGNOFF_PROCESS} {
+        dict set result $name [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+    }
+    return $result
+}
+
+# deck
+
+proc injection::node {circuit net} {
+    if {$net in [dict get $circuit ports]} {
+        return $net
+    }
+    return xdut.$net
+}
+
+proc injection::pwl {points vdd} {
+    set values {}
+    foreach {time share} $points {
+        lappend values [format %.6g $time] [format %.6g [expr {$share * $vdd}]]
+    }
+    return "pwl([join $values])"
+}
+
+proc injection::body {setup state {hit {}}} {
+    set family [dict get $setup family]
+    set circuit [dict get $setup circuit]
+    set vdd [dict get $setup vdd]
+    set lines [list ".include [dict get $setup header]" ".include [dict get $setup netlist]"]
+    lappend lines "vsupply VDD 0 $vdd" "vground VSS 0 0"
+    dict for {port points} [dict get $family states $state inputs] {
+        lappend lines "v[string tolower $port] $port 0 [pwl $points $vdd]"
+    }
+    lappend lines "xdut [join [dict get $circuit ports]] [dict get $setup cell]"
+    lappend lines "cload [dict get $family output] 0 [dict get $family load]"
+    if {$hit ne ""} {
+        lassign $hit junction charge shape
+        lappend lines [hit_line $junction [node $circuit [dict get $junction net]] \
+            [node $circuit [dict get $junction body]] $charge $shape [dict get $family hit]]
+    }
+    return $lines
+}
+
+proc injection::run {setup state measures {hit {}}} {
+    variable transients
+    set family [dict get $setup family]
+    set name [format run%04d [expr {$transients + 1}]]
+    set hit_time [dict get $family hit]
+    set watch [expr {$hit_time + [dict get $family settle]}]
+    set output [dict get $family output]
+    lappend measures [list before "find v($output) at=$hit_time"] \
+        [list after "find v($output) at=$watch"]
+    if {[dict get $family upset] eq "crossed"} {
+        set kind [expr {[dict get $family states $state level] ? "min" : "max"}]
+        lappend measures [list extreme "$kind v($output) from=$hit_time to=$watch"]
+    }
+    return [simulate [dict get $setup folder] $name [body $setup $state $hit] \
+        [expr {$watch + 50e-12}] $measures]
+}
+
+# the output has left the level of its state
+proc injection::upset {setup state values} {
+    set middle [expr {[dict get $setup vdd] / 2.0}]
+    set level [dict get $setup family states $state level]
+    switch -- [dict get $setup family upset] {
+        held {set value [dict get $values after]}
+        crossed {set value [dict get $values extreme]}
+        default {fail "unknown upset [dict get $setup family upset]"}
+    }
+    return [expr {($value > $middle) != $level}]
+}
+
+proc injection::upset_at {setup shape target charge} {
+    set state [dict get $target state]
+    set values [run $setup $state {} [list [dict get $target junction] $charge $shape]]
+    return [upset $setup $state $values]
+}
+
+proc injection::bias {setup state} {
+    set circuit [dict get $setup circuit]
+    set nets {}
+    foreach junction [dict get $setup junctions] {
+        lappend nets [dict get $junction net] [dict get $junction body]
+    }
+    set nets [lsort -unique $nets]
+    set measures {}
+    set index 0
+    foreach net $nets {
+        lappend measures [list node$index "find v([node $circuit $net]) at=[dict get $setup family hit]"]
+        incr index
+    }
+    set values [run $setup $state $measures]
+    set voltages {}
+    set index 0
+    foreach net $nets {
+        dict set voltages $net [dict get $values node$index]
+        incr index
+    }
+    set middle [expr {[dict get $setup vdd] / 2.0}]
+    set level [dict get $setup family states $state level]
+    set holds [expr {([dict get $values before] > $middle) == $level && ![upset $setup $state $values]}]
+    return [dict create voltages $voltages holds $holds]
+}
+
+proc injection::find {junctions name} {
+    foreach junction $junctions {
+        if {[dict get $junction name] eq $name} {
+            return $junction
+        }
+    }
+    return {}
+}
+
+proc injection::fc {charge} {
+    return [format %.4g [expr {$charge * 1e15}]]
+}
+
+proc injection::note {text} {
+    puts "note: $text"
+}
+
+proc injection::main {arguments} {
+    variable families
+    variable decade
+    variable transients
+
+    set options [options $arguments]
+    set environment [environment]
+    set cell [dict get $options cell]
+    if {![dict exists $families [dict get $options family]]} {
+        fail "unknown cell family [dict get $options family]"
+    }
+    set family [dict get $families [dict get $options family]]
+    set circuit [read_subckt [dict get $environment SIGNOFF_NETLIST] $cell]
+    if {[lsort [dict get $circuit ports]] ne [lsort [dict get $family ports]]} {
+        fail "$cell has ports [dict get $circuit ports], the family [dict get $options family] has [dict get $family ports]"
+    }
+
+    set folder [file join [dict get $environment SIGNOFF_DIR] injection]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+
+    set vdd [dict get $environment SIGNOFF_VDD]
+    set junctions [junctions [dict get $circuit devices]]
+    set setup [dict create cell $cell family $family circuit $circuit vdd $vdd \
+        folder $folder junctions $junctions \
+        header [dict get $environment SIGNOFF_HEADER] netlist [dict get $environment SIGNOFF_NETLIST]]
+    set reference [expr {[dict get $options reference] * 1e-15}]
+    set high [expr {2.0 * $reference}]
+    set low [expr {$high / $decade}]
+    set sample [expr {[dict get $environment SIGNOFF_SEED] ne ""}]
+
+    note "states not used: [dict get $family unused]"
+    note "well junctions: none extracted, and none added for the family [dict get $options family]"
+
+    # threshold states
+    set hit {}
+    set upset_before 0
+    foreach state [dict get $family threshold] {
+        set result [bias $setup $state]
+        lassign [split_by_bias $junctions [dict get $result voltages] $vdd] state_hit lowfield
+        note "state $state: [llength $state_hit] junctions hit, [llength $lowfield] below a tenth of the supply not simulated"
+        foreach junction $lowfield {
+            note "not simulated in state $state: [dict get $junction name] at [volts [dict get $junction bias]] V"
+        }
+        if {![dict get $result holds]} {
+            note "the output leaves its level in state $state without a hit, so the cell is already upset"
+            set upset_before 1
+        }
+        foreach junction $state_hit {
+            lappend hit [dict create name [label $family $state $junction] state $state junction $junction]
+        }
+    }
+    set only [dict get $options only]
+    if {[llength $only] > 0} {
+        set hit [lmap target $hit {expr {[dict get $target name] in $only ? $target : [continue]}}]
+        if {[llength $hit] != [llength $only]} {
+            fail "--only names junctions that are not reverse-biased: [join $only ,]"
+        }
+    }
+
+    set figures {}
+    set patterns [dict get $options string]
+    if {$upset_before} {
+        dict set figures qcrit_fc 0
+        if {!$sample} {
+            dict set figures qcrit_cell_fc 0
+            dict set figures qcrit_ion_fc 0
+        }
+        set kept {}
+    } elseif {$sample} {
+        set kept [sample_weakest $setup $hit [dict get $options weakest] $low $high]
+        report_kept $kept laser
+        set string_kept [on_string $kept $patterns]
+        if {[llength $string_kept] == 0} {
+            fail "--weakest names no junction on the string ([join $patterns ,])"
+        }
+        dict set figures qcrit_fc [fc [dict get [lindex $string_kept 0] charge]]
+    } else {
+        lassign [nominal_weakest $setup $hit $low $high] kept candidates
+        if {[llength $kept] == 0} {
+            note "no junction upsets the cell at [fc $high] fC"
+            dict set figures qcrit_fc [fc $high]
+            dict set figures qcrit_cell_fc [fc $high]
+        } else {
+            report_kept $kept laser
+            note "weakest junctions: [join [lmap entry $kept {dict get $entry target name}] ,]"
+            check_listed $environment $options $kept
+
+            # the string's own least charge, when the three weakest lie off it
+            set string_kept [on_string $kept $patterns]
+            if {[llength $string_kept] == 0} {
+                set others [lmap target $candidates {expr {[string_target $target $patterns] ? $target : [continue]}}]
+                set found [dict get [weakest $others [list injection::upset_at $setup laser] $low $high 1] kept]
+                if {[llength $found] == 0} {
+                    note "no string junction upsets the cell at [fc $high] fC"
+                    set string_kept [list [dict create charge $high bound above]]
+                } else {
+                    report_kept $found {laser, string}
+                    set string_kept $found
+                }
+            }
+            dict set figures qcrit_fc [fc [dict get [lindex $string_kept 0] charge]]
+            dict set figures qcrit_cell_fc [fc [dict get [lindex $kept 0] charge]]
+        }
+        dict set figures qcrit_ion_fc [fc [ion $setup $kept $low $high]]
+    }
+
+    # string and kept state
+    if {!$sample && [dict exists $family kept]} {
+        if {$upset_before} {
+            dict set figures missed 0
+        } else {
+            dict set figures missed [missed $setup $hit $kept $options $reference]
+        }
+        dict set figures erased [erased $setup [dict get $family kept] $reference]
+    }
+
+    dict set figures transients $transients
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+proc injection::label {family state junction} {
+    if {[llength [dict get $family threshold]] > 1} {
+        return "$state:[dict get $junction name]"
+    }
+    return [dict get $junction name]
+}
+
+proc injection::volts {value} {
+    set text [format %.3f $value]
+    if {$text eq "-0.000"} {
+        return 0.000
+    }
+    return $text
+}
+
+proc injection::report_kept {kept shape} {
+    set index 0
+    foreach entry $kept {
+        incr index
+        set text "[dict get $entry target name] [fc [dict get $entry charge]] fC"
+        if {[dict get $entry bound] ne "inside"} {
+            append text " ([dict get $entry bound] the searched decade)"
+        }
+        if {$index == 1} {
+            puts "weakest junction ($shape): $text"
+        } else {
+            note "junction $index ($shape): $text"
+        }
+    }
+}
+
+# nominal: screen every junction at the top of the decade, then bisect
+proc injection::nominal_weakest {setup hit low high} {
+    set family [dict get $setup family]
+    set start [dict get $family hit]
+    set stop [expr {$start + [dict get $family settle]}]
+    set screened {}
+    foreach target $hit {
+        set state [dict get $target state]
+        set measure [list area "integ v([dict get $family output]) from=$start to=$stop"]
+        set values [run $setup $state [list $measure] [list [dict get $target junction] $high laser]]
+        if {[upset $setup $state $values]} {
+            set area [dict get $values area]
+            if {[dict get $family states $state level]} {
+                set area [expr {-$area}]
+            }
+            lappend screened [list $area $target]
+        } else {
+            note "no upset at [fc $high] fC: [dict get $target name]"
+        }
+    }
+
+    # the earliest upsets are bisected first, which saves runs but decides nothing
+    set candidates [lmap pair [lsort -real -decreasing -index 0 $screened] {lindex $pair 1}]
+    set result [weakest $candidates [list injection::upset_at $setup laser] $low $high 3]
+    return [list [dict get $result kept] $candidates]
+}
+
+# junctions on the string nets; with no patterns every junction counts
+proc injection::string_target {target patterns} {
+    if {[llength $patterns] == 0} {
+        return 1
+    }
+    foreach pattern $patterns {
+        if {[string match $pattern [dict get $target junction net]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc injection::on_string {kept patterns} {
+    lmap entry $kept {expr {[string_target [dict get $entry target] $patterns] ? $entry : [continue]}}
+}
+
+# mismatch samples bisect only the junctions that were weakest at nominal
+proc injection::sample_weakest {setup hit names low high} {
+    if {[llength $names] == 0} {
+        fail "a mismatch sample needs --weakest"
+    }
+    set kept {}
+    foreach name $names {
+        set target [find $hit $name]
+        if {$target eq ""} {
+            fail "junction $name of --weakest is not reverse-biased in this sample"
+        }
+        set result [bisect [list injection::upset_at $setup laser $target] $low $high]
+        lappend kept [dict merge $result [dict create target $target]]
+    }
+    return [lsort -command injection::by_charge $kept]
+}
+
+# The typical nominal run must find the junctions the samples bisect,
+# or the samples would judge stale junctions.
+proc injection::check_listed {environment options kept} {
+    if {[dict get $environment SIGNOFF_PROCESS] ne "tt" || [llength [dict get $options weakest]] == 0} {
+        return
+    }
+    set found [lsort [lmap entry $kept {dict get $entry target name}]]
+    set listed [lsort [dict get $options weakest]]
+    if {$found ne $listed} {
+        fail "the weakest junctions at nominal are [join $found ,], but --weakest names [join $listed ,]"
+    }
+}
+
+proc injection::ion {setup kept low high} {
+    set least {}
+    foreach entry $kept {
+        set target [dict get $entry target]
+        set result [bisect [list injection::upset_at $setup ion $target] $low $high]
+        set text "[dict get $target name] [fc [dict get $result charge]] fC"
+        if {[dict get $result bound] ne "inside"} {
+            append text " ([dict get $result bound] the searched decade)"
+        }
+        note "ion: $text"
+        if {$least eq "" || [dict get $result charge] < $least} {
+            set least [dict get $result charge]
+        }
+    }
+    if {$least eq ""} {
+        return $high
+    }
+    return $least
+}
+
+# string junctions that a hit at the reference leaves without an upset
+proc injection::missed {setup hit kept options reference} {
+    set patterns [dict get $options string]
+    set missed 0
+    foreach target $hit {
+        if {[llength $patterns] == 0 || ![string_target $target $patterns]} {
+            continue
+        }
+        set known {}
+        foreach entry $kept {
+            if {[dict get $entry target name] eq [dict get $target name]} {
+                set known $entry
+            }
+        }
+        if {$known ne "" && [dict get $known bound] ne "above"} {
+            set flagged [expr {[dict get $known charge] <= $reference}]
+        } else {
+            set flagged [upset_at $setup laser $target $reference]
+        }
+        if {!$flagged} {
+            note "missed at [fc $reference] fC: [dict get $target name]"
+            incr missed
+        }
+    }
+    return $missed
+}
+
+# junctions whose hit at the reference upsets the kept state
+proc injection::erased {setup state reference} {
+    set result [bias $setup $state]
+    lassign [split_by_bias [dict get $setup junctions] [dict get $result voltages] [dict get $setup vdd]] hit lowfield
+    note "state $state: [llength $hit] junctions hit, [llength $lowfield] below a tenth of the supply not simulated"
+    foreach junction $lowfield {
+        note "not simulated in state $state: [dict get $junction name] at [volts [dict get $junction bias]] V"
+    }
+    if {![dict get $result holds]} {
+        note "the output does not hold its level in state $state, so every junction counts as upsetting it"
+        return [llength $hit]
+    }
+    set erased 0
+    foreach junction $hit {
+        set target [dict create name [dict get $junction name] state $state junction $junction]
+        if {[upset_at $setup laser $target $reference]} {
+            note "upset in state $state at [fc $reference] fC: [dict get $junction name]"
+            incr erased
+        }
+    }
+    return $erased
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {injection::main $argv} problem]} {
+        puts stderr "charge_injection: $problem"
+        exit 1
+    }
+}

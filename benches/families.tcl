@@ -1,0 +1,95 @@
+namespace eval injection {
+    # Inputs are piecewise-linear lists of time and share of the supply.
+    # Each state names the output level it must hold until the hit. An
+    # upset is an output still off that level when the cell settles (held)
+    # or one that crosses half the supply at any time after the hit
+    # (crossed). The critical charge is the least over the threshold
+    # states; a kept state counts the junctions whose hit upsets it.
+    variable families {
+        sensor {
+            ports {TEST CLR_N FLAG VDD VSS}
+            output FLAG
+            upset held
+            load 5e-15
+            hit 5e-9
+            settle 5e-9
+            states {
+                clear {
+                    level 0
+                    inputs {
+                        TEST {0 0}
+                        CLR_N {0 1 0.2e-9 1 0.25e-9 0 1.2e-9 0 1.25e-9 1}
+                    }
+                }
+                set {
+                    level 1
+                    inputs {
+                        TEST {0 0 1.5e-9 0 1.55e-9 1 2.5e-9 1 2.55e-9 0}
+                        CLR_N {0 1 0.2e-9 1 0.25e-9 0 1.2e-9 0 1.25e-9 1}
+                    }
+                }
+            }
+            threshold {clear}
+            kept set
+            unused "TEST high (the self-test) and CLR_N low (cleared and blind)"
+        }
+
+        sg13g2_inv_1 {
+            ports {Y A VDD VSS}
+            output Y
+            upset crossed
+            load 5e-15
+            hit 5e-9
+            settle 5e-9
+            states {
+                input_low {
+                    level 1
+                    inputs {
+                        A {0 0}
+                    }
+                }
+                input_high {
+                    level 0
+                    inputs {
+                        A {0 1}
+                    }
+                }
+            }
+            threshold {input_low input_high}
+            unused "none"
+        }
+
+        # CLK stays high after the edge that loads D, so the master holds the
+        # state through its clocked keeper and the slave passes it to Q. This
+        # phase needs less charge than CLK low, where the slave holds, so it
+        # is the softer reference.
+        sg13g2_dfrbp_1 {
+            ports {Q Q_N CLK D RESET_B VDD VSS}
+            output Q
+            upset held
+            load 5e-15
+            hit 5e-9
+            settle 5e-9
+            states {
+                stored_0 {
+                    level 0
+                    inputs {
+                        D {0 0}
+                        CLK {0 0 1e-9 0 1.05e-9 1}
+                        RESET_B {0 1}
+                    }
+                }
+                stored_1 {
+                    level 1
+                    inputs {
+                        D {0 1}
+                        CLK {0 0 1e-9 0 1.05e-9 1}
+                        RESET_B {0 1}
+                    }
+                }
+            }
+            threshold {stored_0 stored_1}
+            unused "RESET_B low (reset) and CLK held low (the slave holds the state)"
+        }
+    }
+}
