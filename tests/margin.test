@@ -85,11 +85,11 @@ test margin-1.4 {no upset at twice the reference is a lower bound} -body {
 } -result {{8 Inf} {at least 8} {}}
 
 test margin-1.5 {a sensor printout of the bench is read} -body {
-    margin::parse typ/flare_sensor_s3 [case_text sensor_s3_typ.log] $string_nets
+    margin::parse typ/flare_sensor_s3 [case_text sensor_s3_typ.out] $string_nets
 } -result {interval {11.27 11.27} junction n2/p transients 54}
 
 test margin-1.6 {an inverter printout of the bench is read} -body {
-    margin::parse typ/sg13g2_inv_1 [case_text inverter_typ.log]
+    margin::parse typ/sg13g2_inv_1 [case_text inverter_typ.out]
 } -result {interval {99.16 99.16} junction input_low:Y/n transients 33}
 
 # the string's own junction
