@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(PARAMS)))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: all views extract kit-cells update-views test signoff check sensor-margin clean
+.PHONY: all views extract kit-cells update-views test signoff check sensor-margin spread-study clean
 
 all: views extract
 
@@ -35,6 +35,10 @@ check: test signoff
 
 sensor-margin: extract kit-cells
 	$(TCLSH) studies/sensor_margin.tcl
+
+# mismatch spread over the s1 size points, outside CI
+spread-study:
+	$(TCLSH) studies/spread.tcl studies/spread_points.tcl
 
 clean:
 	rm -rf build

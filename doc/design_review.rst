@@ -49,17 +49,17 @@ Findings
      - A hit on an isolated well is unbounded in the extracted netlist, because Magic extracts no well junction. At 1 pC, KP went to -13.7 V and the back-generation pulse to -39 V, so rows would be decided by the models far outside their range.
      - serious
      - The benches add each island's junction diode and capacitance from the kit's diode models. Only junctions reverse-biased by more than a tenth of the supply are hit, and low-field junctions are listed as not simulated (A Digital CMOS Design Technique for SEU Hardening, Section V).
-     - Pending as ``bench:charge_injection``, which brings the charge convention check against Q/C and the hand check of a clamped island voltage.
+     - The charge-injection bench hits only junctions reverse-biased by more than a tenth of the supply and prints the others as not simulated. ``tests/injection.test`` checks the charge convention: a 5 fC laser hit on a lone 10 fF node steps it by Q/C within 2 %, an n hit moves a node held high down, and a p hit moves a node held low up. The sensors have no islands, so the island diodes and the hand check of a clamped island voltage come with the first hardened cell, under ``study:hardened_stage``.
    * - 8
      - CI time. The first plan needed about 38,000 transients, which take 83 minutes on 8 cores and 5.6 hours on 2. The mismatch rows alone needed 9.5 CPU hours.
      - serious
      - Every junction is screened with one run at twice the reference charge, and only the three weakest are bisected over one decade. Mismatch samples run only on the three weakest nominal junctions, and kit references only on their one or two sensitive nodes. Budgets are kept by count (12,000 bench and 4,000 characterisation transients), and every bench prints its count.
-     - Budgets by count are the plan. The bench that prints the counts is pending as ``bench:charge_injection``.
+     - The bench screens once at twice the reference and bisects three junctions, mismatch samples bisect only the three that ``--weakest`` names, and every run prints ``transients``. Every transient is bounded by a count of accepted time points. The three threshold benches print their counts in ``signoff run signoff/flare.toml``, and the closing note of each landing sums them.
    * - 9
      - The mismatch tail is not judged. An s1 class centred at 1.3 fC with a spread of 10 % passes every row while the weakest of 300 sensors sits at 0.92 fC. Thirty samples pass a true spread of 0.12 about one time in nine.
      - serious
      - The threshold window must hold on every one of the 30 samples, and the study prints a 95 % confidence interval for each size point.
-     - Pending are ``flare:spec:s1_threshold_mc``, ``flare:spec:s2_threshold_mc`` and ``flare:spec:s3_threshold_mc``.
+     - The rows ``s1_threshold_mc``, ``s2_threshold_mc`` and ``s3_threshold_mc`` hold the window on each of 30 samples in ``signoff run signoff/flare.toml``. ``make spread-study`` prints a 95 % confidence interval for each size point.
    * - 10
      - Clear, power-up and self-test modes. The power-up state is undefined, a self-test raises a real alarm, and the sensors are blind while the clear is held. A 1 pC hit on a kit inverter driving ``REQ`` leaves a pulse of 1.16 ns to 1.44 ns, which passes a 1.0 ns filter.
      - serious
@@ -78,16 +78,16 @@ Minor findings
      - Test, run or pending row
    * - xschem returns 10 both for a good netlist and for one with a missing symbol, which it drops. Magic returns 0 after a script error, and ngspice returns 0 after a failed measure.
      - Every step checks its outputs rather than the exit code.
-     - ``tests/schematic.test`` fails the netlist step on a missing symbol although xschem exits as usual. The generator reads Magic's log and checks the GDS for every expected layer, and ``tests/generator.test`` shows that a failing Magic run leaves the previous views untouched. The ngspice measures come with ``bench:charge_injection``.
+     - ``tests/schematic.test`` fails the netlist step on a missing symbol although xschem exits as usual. The generator reads Magic's log and checks the GDS for every expected layer, and ``tests/generator.test`` shows that a failing Magic run leaves the previous views untouched. The charge-injection bench fails on a missing measure, a nonzero exit, a transient that stopped short and one that crawled, which ``tests/injection.test`` covers.
    * - A grid test with ``fmod(v, 0.005)`` rejects 0.15, and ``string is double`` accepts the empty string, ``nan``, ``inf`` and hex.
      - Sizes are checked in integer nanometres, and numbers are parsed strictly.
      - ``tests/params.test`` accepts 0.15 and rejects sizes off the grid and garbled numbers, the empty string, ``nan``, ``inf`` and hex included.
    * - The machines default ``PDK`` to another kit, and ngspice then fails to load the kit's models.
      - Every ngspice run sets ``PDK=ihp-sg13g2``.
-     - The netlist step sets ``PDK=ihp-sg13g2`` for xschem. No ngspice run exists yet, and the runs come with ``bench:charge_injection``.
+     - The netlist step sets ``PDK=ihp-sg13g2`` for xschem, and the charge-injection bench sets it for every ngspice run.
    * - With the planted first-stage short, the flag is set before any hit.
      - The bench prints a critical charge of 0 rather than exit.
-     - Pending as ``bench:charge_injection`` and ``faults:first_stage_short``.
+     - The bench prints 0 when the output has left its level before the hit. The fault ``first_stage_short`` is planted by ``tests/faults/first_stage_short.patch``, and the faults check of ``signoff run`` shows that it fails ``s1_threshold``.
    * - The triple-well variant also loses its isolation at large charge. The rail-side node passes the rail until its junction clamps, which turns the isolated device on (92 fC at the cold corner against 63 fC for ``sg13g2_inv_1``, on a schematic).
      - The hardening rows are set from measured data, and the immunity of the path rests on triplication rather than on one stage.
      - Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening`` and ``flare:spec:path_errors``.
@@ -120,7 +120,7 @@ A second reading of the plan and the specification found six further cases. They
    * - 4
      - The screening run cannot rank junctions, because one run at a fixed charge tells only whether each junction upsets.
      - One junction is bisected, and every other is run at the least charge found so far. Any junction that upsets there is bisected in turn, and this repeats until none upsets.
-     - ``bench:junction_ranking``
+     - ``injection::weakest`` in ``benches/injection.tcl``, with ``tests/injection.test`` finding the least charge whether the weakest junction comes first or last.
    * - 5
      - Nothing keeps the three alarm branches apart, so one shot can reach two of them.
      - Placement fixes the three pairs of latch and clear cell apart by more than the laser spot plus the collection range, and the distance is checked in the final placement.
@@ -209,23 +209,23 @@ The sensor after the fix above, with each stage starved on one side and a weaker
    * - 2
      - The last string node misses a hit of the class maximum in all three classes, because its n restore device, as large as the p restore device of the first node, is about twice as strong.
      - serious
-     - None yet. The n restore device needs a length of its own, which the parameter set does not have, and the ratio is set per class with the bench.
+     - The n restore devices have a length of their own (``restore_n_l``), and s1 mirrors its restore devices from a bias branch. Both changes were reviewed again, in the last section.
      - ``flare:spec:s1_every_junction`` and the rows of the other classes
    * - 3
      - The s1 threshold sits on its upper limit, and about a third of 30 mismatch samples at the typical corner were above it.
      - minor
-     - None yet. The s1 sizes are set with the bench.
+     - s1 mirrors its restore devices from a bias branch and sits near the middle of its window.
      - ``flare:spec:s1_threshold_mc``
    * - 4
      - In s3 a hit on the latch's ``qb`` with the flag clear set the flag with less charge than any string junction at the slow corner, just above the class minimum, while the rows speak of the string's junctions only.
      - minor
-     - The bench hits every junction of the cell, latch included.
-     - ``bench:charge_injection``
+     - The bench hits every junction of the cell, latch included. ``qcrit_fc`` takes the string's junctions, as the rows say, and ``qcrit_cell_fc`` every junction.
+     - ``threshold_s3`` in ``signoff/flare.toml``
    * - 5
      - With ``TEST`` high the flag is set before any hit, so a bench that used that state would report a critical charge of 0, and with ``CLR_N`` also low every junction would count as missed.
      - minor
      - The bench uses ``TEST`` low and ``CLR_N`` high, with the flag clear and set, and lists the other states as not used.
-     - ``bench:charge_injection``
+     - the sensor family in ``benches/families.tcl``
 
 Cases that held in this review: the flags powered up set over a range of supply ramps, no flag was raised or lost under the quiet rows' supply steps, and the spread of the least charge over 30 samples stayed well inside the specification's limit. A short ``TEST`` pulse set the flag, and the shortest one and the time after ``TEST`` falls before a clear holds differ by corner. These are the minimum pulse width and recovery that the characteriser states. The reviewer's decks are not kept in the project and these runs are not part of CI, so the figures stand in no document here.
 

@@ -1,0 +1,14 @@
+.subckt flare_sensor_s1 TEST CLR_N FLAG VDD VSS
+rupper VDD FLAG 501k
+rlower FLAG VSS 499k
+.ends
+
+.subckt flare_sensor_s2 TEST CLR_N FLAG VDD VSS
+rupper VDD FLAG 501k
+rlower FLAG VSS 499k
+.ends
+
+.subckt flare_sensor_s3 TEST CLR_N FLAG VDD VSS
+rupper VDD FLAG 501k
+rlower FLAG VSS 499k
+.ends

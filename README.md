@@ -12,7 +12,11 @@ odal-flare is a library of laser and charge-injection tamper sensor cells for th
 
 `FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties.
 
-Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet.
+Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet.
+
+## Benches
+
+The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp.
 
 ## Use
 
@@ -21,6 +25,8 @@ Each cell is described by a parameter set under `params/`, one Tcl dict per cell
 | `make` | builds the library: views from the parameter sets, then the extracted netlists |
 | `make check` | runs the unit tests and the whole sign-off, and prints the open items |
 | `make update-views` | copies the built schematics, symbols, LEF and Verilog over the committed ones |
+| `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
+| `make spread-study` | writes `reports/threshold_spread.md`, the mismatch spread of one class over its size points |
 
 Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/` and the models in `verilog/` are generated and committed, and the sign-off compares them with the ones just built.
 
