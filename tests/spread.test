@@ -43,7 +43,7 @@ proc sample_folder {name count} {
     file delete -force $folder
     for {set seed 1} {$seed <= $count} {incr seed} {
         file mkdir [file join $folder typ_sample_$seed]
-        file copy [file join $::cases sample_good.log] [file join $folder typ_sample_$seed command.log]
+        file copy [file join $::cases sample_good.out] [file join $folder typ_sample_$seed command.log]
     }
     return $folder
 }
@@ -122,48 +122,48 @@ test spread-3.6 {a count with no quantiles fails} -body {
 
 # bench output
 test spread-4.1 {a sample's charge and transients are read} -body {
-    spread::read_sample [file join $cases sample_good.log]
+    spread::read_sample [file join $cases sample_good.out]
 } -result {qcrit 4.112 transients 22}
 
 test spread-4.2 {a sample without a qcrit_fc line fails} -body {
-    spread::read_sample [file join $cases sample_no_qcrit.log]
-} -returnCodes error -match glob -result {*sample_no_qcrit.log: no qcrit_fc line}
+    spread::read_sample [file join $cases sample_no_qcrit.out]
+} -returnCodes error -match glob -result {*sample_no_qcrit.out: no qcrit_fc line}
 
 test spread-4.3 {a sample with a garbled charge fails} -body {
-    spread::read_sample [file join $cases sample_garbled.log]
-} -returnCodes error -match glob -result {*sample_garbled.log: qcrit_fc = '4.1.12' is not a number}
+    spread::read_sample [file join $cases sample_garbled.out]
+} -returnCodes error -match glob -result {*sample_garbled.out: qcrit_fc = '4.1.12' is not a number}
 
 test spread-4.4 {a sample that prints its charge twice fails} -body {
-    spread::read_sample [file join $cases sample_twice.log]
-} -returnCodes error -match glob -result {*sample_twice.log: qcrit_fc printed twice}
+    spread::read_sample [file join $cases sample_twice.out]
+} -returnCodes error -match glob -result {*sample_twice.out: qcrit_fc printed twice}
 
 test spread-4.5 {a charge above the searched decade is undecided} -body {
-    spread::read_sample [file join $cases sample_above.log]
-} -returnCodes error -match glob -result {*sample_above.log: undecided, weakest junction (laser): n1/n 8 fC (above the searched decade)}
+    spread::read_sample [file join $cases sample_above.out]
+} -returnCodes error -match glob -result {*sample_above.out: undecided, weakest junction (laser): n1/n 8 fC (above the searched decade)}
 
 test spread-4.5.1 {a bound on a junction off the string does not decide the sample} -body {
-    spread::read_sample [file join $cases sample_string_inside.log]
+    spread::read_sample [file join $cases sample_string_inside.out]
 } -result {qcrit 4.112 transients 23}
 
 test spread-4.5.2 {a bound on the string junction that gives the charge is undecided} -body {
-    spread::read_sample [file join $cases sample_string_above.log]
-} -returnCodes error -match glob -result {*sample_string_above.log: undecided, note: junction 2 (laser): n1/n 8 fC (above the searched decade)}
+    spread::read_sample [file join $cases sample_string_above.out]
+} -returnCodes error -match glob -result {*sample_string_above.out: undecided, note: junction 2 (laser): n1/n 8 fC (above the searched decade)}
 
 test spread-4.6 {a sample without a transient count fails} -body {
-    spread::read_sample [file join $cases sample_no_transients.log]
-} -returnCodes error -match glob -result {*sample_no_transients.log: no transients line}
+    spread::read_sample [file join $cases sample_no_transients.out]
+} -returnCodes error -match glob -result {*sample_no_transients.out: no transients line}
 
 test spread-4.7 {a missing bench output fails} -body {
-    spread::read_sample [file join $cases sample_missing.log]
-} -returnCodes error -match glob -result {*sample_missing.log: no bench output}
+    spread::read_sample [file join $cases sample_missing.out]
+} -returnCodes error -match glob -result {*sample_missing.out: no bench output}
 
 test spread-4.8 {the nominal run gives the weakest junctions} -body {
-    spread::read_nominal [file join $cases nominal_good.log]
+    spread::read_nominal [file join $cases nominal_good.out]
 } -result {qcrit 4.038 transients 54 weakest {n1/n n2/p qb/n}}
 
 test spread-4.9 {a nominal run upset before the hit has no junctions for the samples} -body {
-    spread::read_nominal [file join $cases nominal_upset.log]
-} -returnCodes error -match glob -result {*nominal_upset.log: no weakest junctions at nominal, so the samples have none to bisect}
+    spread::read_nominal [file join $cases nominal_upset.out]
+} -returnCodes error -match glob -result {*nominal_upset.out: no weakest junctions at nominal, so the samples have none to bisect}
 
 test spread-4.10 {thirty sample folders are read and their transients added} -body {
     spread::read_samples [sample_folder whole 30] 30
