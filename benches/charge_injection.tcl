@@ -27,31 +27,6 @@ proc injection::options {arguments} {
     return $options
 }
 
-# plain decimal numbers only, because Tcl also reads nan, inf and hex
-proc injection::positive {text} {
-    if {![regexp {^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$|^\.[0-9]+([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {$text > 0}]
-}
-
-proc injection::environment {} {
-    set result {}
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
-        dict set result $name $::env($name)
-    }
-    if {![positive [dict get $result SIGNOFF_VDD]]} {
-        fail "SIGNOFF_VDD is no supply in volts"
-    }
-    foreach name {SIGNOFF_SEED SIGNOFF_PROCESS} {
-        dict set result $name [expr {[info exists ::env($name)] ? $::env($name) : ""}]
-    }
-    return $result
-}
-
 # deck
 
 proc injection::node {circuit net} {
@@ -281,7 +256,9 @@ proc injection::main {arguments} {
         } else {
             dict set figures missed [missed $setup $hit $kept $options $reference]
         }
-        dict set figures erased [erased $setup [dict get $family kept] $reference]
+        lassign [erased $setup [dict get $family kept] $reference] laser ion
+        dict set figures erased $laser
+        dict set figures erased_ion $ion
     }
 
     dict set figures transients $transients
@@ -442,7 +419,7 @@ proc injection::missed {setup hit kept options reference} {
     return $missed
 }
 
-# junctions whose hit at the reference upsets the kept state
+# junctions whose laser or ion hit at the reference upsets the kept state
 proc injection::erased {setup state reference} {
     set result [bias $setup $state]
     lassign [split_by_bias [dict get $setup junctions] [dict get $result voltages] [dict get $setup vdd]] hit lowfield
@@ -452,17 +429,21 @@ proc injection::erased {setup state reference} {
     }
     if {![dict get $result holds]} {
         note "the output does not hold its level in state $state, so every junction counts as upsetting it"
-        return [llength $hit]
+        return [list [llength $hit] [llength $hit]]
     }
-    set erased 0
-    foreach junction $hit {
-        set target [dict create name [dict get $junction name] state $state junction $junction]
-        if {[upset_at $setup laser $target $reference]} {
-            note "upset in state $state at [fc $reference] fC: [dict get $junction name]"
-            incr erased
+    set counts {}
+    foreach shape {laser ion} {
+        set erased 0
+        foreach junction $hit {
+            set target [dict create name [dict get $junction name] state $state junction $junction]
+            if {[upset_at $setup $shape $target $reference]} {
+                note "upset in state $state by $shape at [fc $reference] fC: [dict get $junction name]"
+                incr erased
+            }
         }
+        lappend counts $erased
     }
-    return $erased
+    return $counts
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -19,6 +19,31 @@ proc injection::fail {message} {
     return -code error -errorcode {FLARE INJECTION} $message
 }
 
+# plain decimal numbers only, because Tcl also reads nan, inf and hex
+proc injection::positive {text} {
+    if {![regexp {^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$|^\.[0-9]+([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {$text > 0}]
+}
+
+proc injection::environment {} {
+    set result {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+        dict set result $name $::env($name)
+    }
+    if {![positive [dict get $result SIGNOFF_VDD]]} {
+        fail "SIGNOFF_VDD is no supply in volts"
+    }
+    foreach name {SIGNOFF_SEED SIGNOFF_PROCESS} {
+        dict set result $name [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+    }
+    return $result
+}
+
 # netlist
 
 proc injection::read_subckt {file cell} {
@@ -210,13 +235,16 @@ proc injection::spiceinit {folder} {
 
 # Runs one transient deck and returns its measures. The deck body holds
 # the circuit; the control block adds the point limit and the measures,
-# each given as {name expression}.
-proc injection::simulate {folder name body stop measures} {
+# each given as {name expression}. The step is also the largest step.
+proc injection::simulate {folder name body stop measures {step {}}} {
     variable point_limit
     variable transients
 
+    if {$step eq ""} {
+        set step [expr {$stop / 500.0}]
+    }
     set control [list ".control" "stop after $point_limit" \
-        [format "tran %.6g %.6g" [expr {$stop / 500.0}] $stop] \
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
         "let points = length(time)" "let finish = time\[length(time) - 1\]" \
         "print points" "print finish"]
     foreach measure $measures {

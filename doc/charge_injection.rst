@@ -44,7 +44,7 @@ A mismatch sample bisects only the three junctions that ``--weakest`` names, wit
 
 ``qcrit_fc`` is the least laser charge over the junctions of the string nets that ``--string`` names, and ``qcrit_cell_fc`` the least over every junction, the flag latch included. When none of the three weakest lies on the string, the weakest string junction is found in the same way. The ion shape is bisected on the three kept junctions.
 
-``missed`` counts the string junctions that a laser hit of the reference charge leaves without an upset, and ``erased`` the junctions whose hit of the reference charge upsets the kept state (the set flag). Both are printed at nominal only.
+``missed`` counts the string junctions that a laser hit of the reference charge leaves without an upset, and ``erased`` and ``erased_ion`` the junctions whose laser or ion hit of the reference charge upsets the kept state (the set flag). They are printed at nominal only.
 
 Options and figures
 -------------------
@@ -81,7 +81,9 @@ Options and figures
    * - ``missed``
      - string junctions that a hit of the reference charge leaves without a flag
    * - ``erased``
-     - junctions whose hit of the reference charge erases a set flag
+     - junctions whose laser hit of the reference charge erases a set flag
+   * - ``erased_ion``
+     - junctions whose ion hit of the reference charge erases a set flag
    * - ``transients``
      - ngspice transients that the run needed
 

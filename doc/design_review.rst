@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's own table of the design review. It enters every finding with its failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Where no such test or run exists yet, the finding is carried by its rows in ``signoff/pending``, which are named by their keys until the covering test or run lands. Only the three sensor cells are built so far, so most findings are still carried by pending rows.
+This is the project's own table of the design review. It enters every finding with its failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Where no such test or run exists yet, the finding is carried by its rows in ``signoff/pending``, which are named by their keys until the covering test or run lands. A row named without a key is met in ``signoff run signoff/flare.toml``. Only the three sensor cells are built so far, so most findings are still carried by pending rows.
 
 Findings
 --------
@@ -64,7 +64,7 @@ Findings
      - Clear, power-up and self-test modes. The power-up state is undefined, a self-test raises a real alarm, and the sensors are blind while the clear is held. A 1 pC hit on a kit inverter driving ``REQ`` leaves a pulse of 1.16 ns to 1.44 ns, which passes a 1.0 ns filter.
      - serious
      - Flags and latches power up set, which is the fail-secure state. The boot runs a self-test and then the clear. The filter time lies between 2.0 ns and 8.0 ns, ``REQ`` comes from a triplicated register, and the datasheet states the blind window.
-     - The sensor flags power up set through the skew of the flag latch, and the sensors' Verilog model states it. Pending are ``flare:spec:powerup`` and ``flare:spec:clear_filter``, and the boot sequence under ``block:boot_self_test``.
+     - The sensor flags power up set through the skew of the flag latch, and the sensors' Verilog model states it. The row ``powerup`` holds at every corner with ``benches/powerup.sp``, and the rows ``s1_powerup_tail`` to ``s3_powerup_tail`` repeat it on 100 samples at the cold corner, where ``flare:spec:s3_powerup_tail`` is pending. Pending are also ``flare:spec:clear_filter``, and the boot sequence under ``block:boot_self_test``.
 
 Minor findings
 --------------
@@ -112,7 +112,7 @@ A second reading of the plan and the specification found six further cases. They
    * - 2
      - The threshold rows pass when only one junction of the string detects, because the least charge over the junctions proves only the lower limit of the window.
      - An added row for each class counts the reverse-biased string junctions that a laser hit of the class maximum leaves without a flag, and allows none. The review of the change below replaced a first form of this row, which bisected the greatest charge.
-     - ``flare:spec:s1_every_junction``, ``flare:spec:s2_every_junction``, ``flare:spec:s3_every_junction``
+     - Rows ``s1_every_junction``, ``s2_every_junction`` and ``s3_every_junction``
    * - 3
      - A clear request of the planned length gives two clear pulses, and the second erases a real alarm raised between them.
      - ``REQ`` stays high until the longer delay path has switched at the slowest corner. The blind window is stated up to the final rise of ``CLR_N``, and the review below moved its start before the fall of ``CLR_N``.
@@ -148,12 +148,12 @@ The sensor circuit and the rules that the second reading added were reviewed by 
      - ``flare_sensor_s1`` missed its window on the extracted netlist at every corner, with its least critical charge above the class maximum. Starving both sides of a stage with the same device cancels out, because a weaker restore also slows the next stage that must pass the pulse on, and the long restore devices lengthened the wire of the first node.
      - serious
      - Each stage is starved only on the side that holds its idle level, so the next stage switches at full strength, and each stage has one restore device instead of two. The sizes of the three classes are set with the bench.
-     - ``flare:spec:s1_threshold`` and the rows of the other classes
+     - Row ``s1_threshold`` and the rows of the other classes
    * - 2
      - The first form of the added maximum rows failed s2 and s3, which meet their locked windows, because a hit on the last string node must lift it well past half the supply before the ratioed latch sets. A greatest charge is also not what the bench measures, since only the three weakest junctions are bisected.
      - serious
      - The rows count the junctions that a hit of the class maximum leaves without a flag. The latch's p keeper is weaker, which lowers the set threshold. Whether the last node meets the count is decided with the bench.
-     - ``flare:spec:s1_every_junction`` and the rows of the other classes
+     - Row ``s1_every_junction`` and the rows of the other classes
    * - 3
      - The boot self-test could not see each flag. The flags reach the controller only through the OR tree, so one live sensor among dead ones passes the check that every flag is high.
      - serious
@@ -185,7 +185,7 @@ The sensor circuit and the rules that the second reading added were reviewed by 
      - The distance is a number in the block's configuration, and each shared point is listed with the filter or hardening that covers it.
      - ``block:branch_spacing``
 
-The review also ran cases that held on the cells as they then were: the flags powered up set at the cold and slow corners, no flag was raised by 10 % supply steps with 50 ps edges at the cold corner, clear dominated a hit near the fall of ``CLR_N``, and a hit on the flag latch's storage node needed no less charge than the string of s1 and s2. For s3 the storage node was more sensitive than the string at the typical and slow corners, inside the class window. These runs are not part of CI, and the rows that will judge them are ``flare:spec:powerup``, ``flare:spec:s1_quiet`` and the quiet rows of the other classes.
+The review also ran cases that held on the cells as they then were: the flags powered up set at the cold and slow corners, no flag was raised by 10 % supply steps with 50 ps edges at the cold corner, clear dominated a hit near the fall of ``CLR_N``, and a hit on the flag latch's storage node needed no less charge than the string of s1 and s2. For s3 the storage node was more sensitive than the string at the typical and slow corners, inside the class window. These runs are not part of CI. The rows ``powerup`` and ``s1_quiet`` to ``s3_quiet`` now judge the same cases in ``signoff run signoff/flare.toml``.
 
 Review of the starved stages and the latch
 ------------------------------------------
@@ -205,17 +205,17 @@ The sensor after the fix above, with each stage starved on one side and a weaker
      - A hit on ``qb`` erased a set flag with less charge than the s3 class maximum, because the weaker keeper also held ``qb`` low in the set state. No row hit the set state.
      - serious
      - The n keeper is strong and reaches VSS through a device of its own gated by ``CLR_N``, so a clear does not fight it. Added rows count the junctions whose hit of the class maximum erases a set flag.
-     - ``flare:spec:s1_flag_kept`` and the rows of the other classes
+     - Row ``s1_flag_kept`` and the rows of the other classes
    * - 2
      - The last string node misses a hit of the class maximum in all three classes, because its n restore device, as large as the p restore device of the first node, is about twice as strong.
      - serious
      - The n restore devices have a length of their own (``restore_n_l``), and s1 mirrors its restore devices from a bias branch. Both changes were reviewed again, in the last section.
-     - ``flare:spec:s1_every_junction`` and the rows of the other classes
+     - Row ``s1_every_junction`` and the rows of the other classes
    * - 3
      - The s1 threshold sits on its upper limit, and about a third of 30 mismatch samples at the typical corner were above it.
      - minor
      - s1 mirrors its restore devices from a bias branch and sits near the middle of its window.
-     - ``flare:spec:s1_threshold_mc``
+     - Row ``s1_threshold_mc``
    * - 4
      - In s3 a hit on the latch's ``qb`` with the flag clear set the flag with less charge than any string junction at the slow corner, just above the class minimum, while the rows speak of the string's junctions only.
      - minor
@@ -229,3 +229,60 @@ The sensor after the fix above, with each stage starved on one side and a weaker
 
 Cases that held in this review: the flags powered up set over a range of supply ramps, no flag was raised or lost under the quiet rows' supply steps, and the spread of the least charge over 30 samples stayed well inside the specification's limit. A short ``TEST`` pulse set the flag, and the shortest one and the time after ``TEST`` falls before a clear holds differ by corner. These are the minimum pulse width and recovery that the characteriser states. The reviewer's decks are not kept in the project and these runs are not part of CI, so the figures stand in no document here.
 
+
+Review of the mirrored restore devices
+--------------------------------------
+
+The mirror mode of the restore devices, the length of the n restore devices and the new parameter sets were reviewed by working failing cases through them, given only the requirements and the change. The reviewer wrote its own decks on the extracted netlists of the three cells and ran them at the three corners, with mismatch samples where a finding says so. Those decks are not kept in the project, so the figures below are the reviewer's and name no run here. Each finding names the project's own test or row that now judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - The flag did not power up set on a few mismatch samples at the cold corner with a 10 us ramp, in every class: 2, 1 and 1 of 100 samples of s1, s2 and s3. The latch's storage nodes sit near half the supply until the supply reaches about 0.65 V, after the string has settled, so mismatch decides the state. The latch is the same in every class, so the change did not cause this.
+     - serious
+     - None yet. A weaker feedback n device, tried on copies of the netlists here, made nearly every sample power up clear, so the skew needs a design of its own. The block's boot sequence pulses ``TEST`` before it relies on any flag, and a ``TEST`` pulse of 100 ps set every cell at every corner in the review.
+     - Rows ``s1_powerup_tail``, ``s2_powerup_tail`` and ``s3_powerup_tail`` run ``benches/powerup_tail.tcl`` on 100 samples at the cold corner. ``flare:spec:s3_powerup_tail`` is pending.
+   * - 2
+     - An ion hit on the p diffusion of ``qb`` erases a set flag with less charge than the s3 maximum: 10.6 fC at typ and 8.3 fC at slow, against 16 fC. In s2 the slow corner is within 4 % of its maximum. Laser hits need 21 fC or more. A wider n keeper and a weaker feedback n device, tried on copies of the netlists here, did not help, because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts.
+     - serious
+     - None yet. The flag is safe once the alarm latches have taken it, so the erase matters only for a second hit within the capture time. A hardened flag latch belongs to the hardened-stage work.
+     - Rows ``s1_flag_kept_ion``, ``s2_flag_kept_ion`` and ``s3_flag_kept_ion`` count the junctions whose ion hit of the class maximum erases a set flag. ``flare:spec:s3_flag_kept_ion`` is pending.
+   * - 3
+     - The junctions of the bias branch never flag. They are reverse-biased by 0.40 V to 0.61 V, and a hit only moves the bias for 3 ns to 13 ns.
+     - minor
+     - They are no string junctions, so the rows leave them out, as they leave out the flag driver. ``doc/sensor.rst`` says so.
+     - the ``--string`` patterns of the threshold benches
+   * - 4
+     - One laser spot that covers the n diffusion of ``bias_p`` and the first node together raises the first node's threshold. With twice the node's charge on ``bias_p`` it needs 5.5 fC at typ, above the s1 maximum.
+     - minor
+     - None yet. The same hit also pulls ``bias_n`` down, which makes the second node more sensitive, but no run has tried a spot over both nodes and the branch. Decoupling on the bias nets would limit the excursion.
+     - ``sensor:bias_spot``
+   * - 5
+     - After a ``TEST`` pulse, s1 needs up to 6 ns at the cold corner, and 14 ns at 0.972 V, before a clear holds, because its mirrored restore devices are slow to bring the string back.
+     - minor
+     - The recovery from ``TEST`` to ``CLR_N`` is stated in the Liberty view, and the boot sequence waits for it.
+     - ``flare:arcs``, ``block:boot_self_test``
+   * - 6
+     - The bias branch of s1 draws a static current of about 0.94 uA at typ, where the rail-mode cells leak under 1 nA.
+     - minor
+     - The Liberty view states the leakage of each state, and a block sizes its sensor count with it.
+     - ``flare:liberty``
+   * - 7
+     - The even node of s2 needed 7.07 fC at typ and up to 7.52 fC over 30 samples, within 6 % of the 8.0 fC maximum, because its n restore device had the p device's length.
+     - minor
+     - ``restore_n_l`` of s2 is 5.00 um.
+     - Row ``s2_every_junction``
+   * - 8
+     - A mismatch seed placed on the first line of a deck is read as the title and ignored, so every run of a bisection draws a new sample.
+     - minor
+     - The bench's decks start with a title line and include the header after it, and the spread study found the 30 samples of the sign-off again.
+     - ``injection::simulate`` in ``benches/injection.tcl``, ``make spread-study``
+
+Cases that held in the review: every string junction flagged at its class maximum at every corner, the three classes kept their windows over 30 samples at typ, the bias branch still drew 49 nA at the cold corner and 0.90 V, where s1 needed 1.33 fC, supply steps of 10 % raised no flag, also on 30 samples of s1, a ``TEST`` pulse of 100 ps set every cell, and a clear held against ``TEST``.

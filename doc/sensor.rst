@@ -13,7 +13,7 @@ The restore gates take one of two drives, chosen by ``bias_l``:
 - ``rail``: the p restore gates are on ``VSS`` and the n restore gates on ``VDD``. The restore devices are weakened by their length alone.
 - a length: one bias branch per cell sets the restore current. A diode-connected p device (``MPM``, gate and drain on ``bias_p``), a bias device (``MNB``, gate on ``VDD``, of length ``bias_l``) and a diode-connected n device (``MNM``, gate and drain on ``bias_n``) are in series from ``VDD`` to ``VSS``. The p restore gates are on ``bias_p`` and the n restore gates on ``bias_n``, so every restore device mirrors the branch current at a low overdrive.
 
-A restore device at full overdrive must be long to be weak, and the charge in its channel then follows the node it holds, which sets a floor on the critical charge. A mirrored device carries the same small current with little channel charge, so the mirrored cell reaches a lower threshold. The branch draws a static current, while the restore devices carry none at idle because their nodes sit at the rails.
+A restore device at full overdrive must be long to be weak, and the charge in its channel then follows the node it holds, which sets a floor on the critical charge. A mirrored device carries the same small current with little channel charge, so the mirrored cell reaches a lower threshold. The branch draws a static current, while the restore devices carry none at idle because their nodes sit at the rails. A hit on the branch moves the restore current for a few nanoseconds and raises no flag, so the branch's junctions are not counted among the string's.
 
 The branch lies at the left end of the cell. ``bias_p`` and ``bias_n`` reach the restore gates on two Metal2 lines at the heights of tracks 1 and 4, which the LEF covers as obstructions.
 
@@ -76,9 +76,9 @@ Classes
      - 17.76 um
    * - ``flare_sensor_s2``
      - 3.00 um
-     - 3.00 um
+     - 5.00 um
      - ``rail``
-     - 14.88 um
+     - 16.80 um
    * - ``flare_sensor_s3``
      - 0.20 um
      - 1.00 um
@@ -103,9 +103,9 @@ The least laser critical charge over the string junctions, from the threshold be
      - 1.77 fC
      - 1.0 to 4.0 fC
    * - ``flare_sensor_s2``
-     - 4.08 fC
-     - 3.11 fC
-     - 3.60 fC
+     - 4.23 fC
+     - 3.29 fC
+     - 3.79 fC
      - 2.5 to 8.0 fC
    * - ``flare_sensor_s3``
      - 11.3 fC
@@ -114,3 +114,8 @@ The least laser critical charge over the string junctions, from the threshold be
      - 5.0 to 16.0 fC
 
 In ``flare_sensor_s3`` the latch's ``qb`` needs less charge than the string (7.87 fC at typ in the same run), which the bench prints as ``qcrit_cell_fc``. The ion shape needs less charge than the laser shape in every class, and no row of the specification bounds it. ``reports/sensor_margin.md`` compares each class with the kit's ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``.
+
+Limits
+------
+
+Two rows of the project are not met, and ``signoff/pending`` lists them. An ion hit of 16 fC on the p diffusion of ``qb`` erases a set flag of ``flare_sensor_s3`` at every corner (``s3_flag_kept_ion``), because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts. One of 100 mismatch samples of ``flare_sensor_s3`` powers up with its flag clear after a 10 us ramp at the cold corner (``s3_powerup_tail``), because the flag latch's power-up skew does not hold over the mismatch tail. The block's boot sequence pulses ``TEST`` before it relies on a flag, which sets every flag.

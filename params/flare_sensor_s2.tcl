@@ -4,7 +4,7 @@ kit         ihp-sg13g2
 stages      2
 restore_w   0.15
 restore_l   3.00
-restore_n_l 3.00
+restore_n_l 5.00
 bias_l      rail
 collect_w   0.15
 set_w       0.30

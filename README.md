@@ -16,7 +16,7 @@ Each cell is described by a parameter set under `params/`, one Tcl dict per cell
 
 ## Benches
 
-The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp.
+The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch.
 
 ## Use
 

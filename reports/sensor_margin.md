@@ -21,13 +21,13 @@ Each bench searches the decade below twice its `--reference`, which is 100 fC fo
 | Corner | Class | Threshold (fC) | Junction | Run | Margin |
 |---|---|---|---|---|---|
 | typ | `flare_sensor_s1` | 2.44 | `n1/n` | R3 | 10.8 |
-| typ | `flare_sensor_s2` | 4.077 | `n1/n` | R4 | 6.43 |
+| typ | `flare_sensor_s2` | 4.227 | `n1/n` | R4 | 6.21 |
 | typ | `flare_sensor_s3` | 11.27 | `n2/p` | R5 | 2.33 |
 | slow | `flare_sensor_s1` | 1.863 | `n1/n` | R8 | 9.48 |
-| slow | `flare_sensor_s2` | 3.113 | `n1/n` | R9 | 5.67 |
+| slow | `flare_sensor_s2` | 3.286 | `n1/n` | R9 | 5.37 |
 | slow | `flare_sensor_s3` | 6.812 | `n2/p` | R10 | 2.59 |
 | cold | `flare_sensor_s1` | 1.765 | `n1/n` | R13 | 10.2 |
-| cold | `flare_sensor_s2` | 3.595 | `n1/n` | R14 | 5.00 |
+| cold | `flare_sensor_s2` | 3.794 | `n1/n` | R14 | 4.74 |
 | cold | `flare_sensor_s3` | 8.607 | `n1/n` | R15 | 2.09 |
 
 The kit least is the lesser of the two kit charges at a corner. The study divides it by the threshold in the same row to give the margin. Test margin-6.1 of the unit tests hits `sg13g2_inv_1` on `Y` with `A` low in a plain ngspice deck at 0.97 and 1.03 times its typ charge, and expects no upset and an upset.
@@ -40,21 +40,21 @@ Each run is one command started from the project's root after `make views extrac
 |---|---|---|
 | R1 | 33 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_inv_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/sg13g2_inv_1 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell sg13g2_inv_1 --family sg13g2_inv_1 --reference 100 --only input_low:Y/n,input_high:Y/p` |
 | R2 | 32 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_dfrbp_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/sg13g2_dfrbp_1 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell sg13g2_dfrbp_1 --family sg13g2_dfrbp_1 --reference 30 --only stored_0:net6/n,stored_1:net6/p` |
-| R3 | 62 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s1 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R4 | 54 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s2 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R5 | 54 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s3 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R3 | 72 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s1 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R4 | 59 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s2 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R5 | 59 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/typ/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/typ/flare_sensor_s3 SIGNOFF_VDD=1.2 SIGNOFF_SEED= SIGNOFF_PROCESS=tt tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
 | R6 | 34 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_inv_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/sg13g2_inv_1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell sg13g2_inv_1 --family sg13g2_inv_1 --reference 100 --only input_low:Y/n,input_high:Y/p` |
 | R7 | 32 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_dfrbp_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/sg13g2_dfrbp_1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell sg13g2_dfrbp_1 --family sg13g2_dfrbp_1 --reference 30 --only stored_0:net6/n,stored_1:net6/p` |
-| R8 | 62 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R9 | 56 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s2 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R10 | 54 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s3 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R8 | 72 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R9 | 67 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s2 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R10 | 59 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/slow/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/slow/flare_sensor_s3 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
 | R11 | 34 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_inv_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/sg13g2_inv_1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell sg13g2_inv_1 --family sg13g2_inv_1 --reference 100 --only input_low:Y/n,input_high:Y/p` |
 | R12 | 32 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/sg13g2_dfrbp_1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/sg13g2_dfrbp_1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell sg13g2_dfrbp_1 --family sg13g2_dfrbp_1 --reference 30 --only stored_0:net6/n,stored_1:net6/p` |
-| R13 | 62 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R14 | 54 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s2 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
-| R15 | 54 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s3 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R13 | 72 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s1.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s1 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s1 --family sensor --reference 4.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R14 | 59 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s2.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s2 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s2 --family sensor --reference 8.0 --string 'n[0-9]*,m[np][0-9]*'` |
+| R15 | 59 | `SIGNOFF_HEADER=$PWD/build/sensor_margin/cold/header.spice SIGNOFF_NETLIST=$PWD/build/extracted/flare_sensor_s3.spice SIGNOFF_DIR=$PWD/build/sensor_margin/cold/flare_sensor_s3 SIGNOFF_VDD=1.08 SIGNOFF_SEED= SIGNOFF_PROCESS=ss tclsh benches/charge_injection.tcl --cell flare_sensor_s3 --family sensor --reference 16.0 --string 'n[0-9]*,m[np][0-9]*'` |
 
-The study ran 709 transients in all.
+The study ran 775 transients in all.
 
 | Corner | Process | Supply (V) | Temperature (C) |
 |---|---|---|---|

@@ -21,12 +21,12 @@ Sizes are in um, and the size changed at a point is in bold. Nominal charges com
 
 | Point | restore_w | restore_l | collect_w | Nominal (fC) | Weakest at nominal | Mean (fC) | Least (fC) | Greatest (fC) | Sigma/mean | 95 % interval | Result | Transients |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| committed | 0.15 | 0.50 | 0.15 | 2.440 | n1/n, n2/p, qb/n | 2.360 | 2.152 | 2.576 | 0.0411 | 0.0327 to 0.0552 | meets | 728 |
-| restore_w_wide | **0.30** | 0.50 | 0.15 | 3.254 | n1/n, n2/p, qb/n | 3.250 | 2.921 | 3.497 | 0.0347 | 0.0277 to 0.0467 | meets | 729 |
-| restore_l_short | 0.15 | **0.25** | 0.15 | 2.485 | n1/n, n2/p, qb/n | 2.470 | 2.191 | 2.719 | 0.0487 | 0.0388 to 0.0654 | meets | 728 |
-| restore_l_long | 0.15 | **0.75** | 0.15 | 2.354 | n1/n, n2/p, qb/n | 2.329 | 1.967 | 2.530 | 0.0475 | 0.0378 to 0.0639 | meets | 729 |
-| collect_w_wide | 0.15 | 0.50 | **0.30** | 2.818 | n2/p, n1/n, qb/n | 2.726 | 2.397 | 2.974 | 0.0567 | 0.0452 to 0.0762 | meets | 733 |
+| committed | 0.15 | 0.50 | 0.15 | 2.440 | n1/n, n2/p, qb/n | 2.360 | 2.152 | 2.576 | 0.0411 | 0.0327 to 0.0552 | meets | 738 |
+| restore_w_wide | **0.30** | 0.50 | 0.15 | 3.254 | n1/n, n2/p, qb/n | 3.250 | 2.921 | 3.497 | 0.0347 | 0.0277 to 0.0467 | meets | 737 |
+| restore_l_short | 0.15 | **0.25** | 0.15 | 2.485 | n1/n, n2/p, qb/n | 2.470 | 2.191 | 2.719 | 0.0487 | 0.0388 to 0.0654 | meets | 738 |
+| restore_l_long | 0.15 | **0.75** | 0.15 | 2.354 | n1/n, n2/p, qb/n | 2.329 | 1.967 | 2.530 | 0.0475 | 0.0378 to 0.0639 | meets | 739 |
+| collect_w_wide | 0.15 | 0.50 | **0.30** | 2.818 | n2/p, n1/n, qb/n | 2.726 | 2.397 | 2.974 | 0.0567 | 0.0452 to 0.0762 | meets | 745 |
 
 Every point meets the target.
 
-The study ran 3647 transients in runs N and S, against a budget of 4000.
+The study ran 3697 transients in runs N and S, against a budget of 4000.
