@@ -246,7 +246,12 @@ proc injection::main {arguments} {
             dict set figures qcrit_fc [fc [dict get [lindex $string_kept 0] charge]]
             dict set figures qcrit_cell_fc [fc [dict get [lindex $kept 0] charge]]
         }
-        dict set figures qcrit_ion_fc [fc [ion $setup $kept $low $high]]
+        set least [ion $setup $kept $low $high]
+        if {$least eq ""} {
+            note "ion shape not bisected, because no junction was kept"
+        } else {
+            dict set figures qcrit_ion_fc [fc $least]
+        }
     }
 
     # string and kept state
@@ -386,20 +391,22 @@ proc injection::ion {setup kept low high} {
             set least [dict get $result charge]
         }
     }
-    if {$least eq ""} {
-        return $high
-    }
     return $least
 }
 
 # string junctions that a hit at the reference leaves without an upset
 proc injection::missed {setup hit kept options reference} {
     set patterns [dict get $options string]
+    if {[llength $patterns] == 0} {
+        fail "a family with a kept state needs --string to count missed junctions"
+    }
     set missed 0
+    set matched 0
     foreach target $hit {
-        if {[llength $patterns] == 0 || ![string_target $target $patterns]} {
+        if {![string_target $target $patterns]} {
             continue
         }
+        incr matched
         set known {}
         foreach entry $kept {
             if {[dict get $entry target name] eq [dict get $target name]} {
@@ -415,6 +422,9 @@ proc injection::missed {setup hit kept options reference} {
             note "missed at [fc $reference] fC: [dict get $target name]"
             incr missed
         }
+    }
+    if {$matched == 0} {
+        fail "no reverse-biased junction lies on the string nets [join $patterns ,]"
     }
     return $missed
 }

@@ -233,7 +233,7 @@ Cases that held in this review: the flags powered up set over a range of supply 
 Review of the mirrored restore devices
 --------------------------------------
 
-The mirror mode of the restore devices, the length of the n restore devices and the new parameter sets were reviewed by working failing cases through them, given only the requirements and the change. The reviewer wrote its own decks on the extracted netlists of the three cells and ran them at the three corners, with mismatch samples where a finding says so. Those decks are not kept in the project, so the figures below are the reviewer's and name no run here. Each finding names the project's own test or row that now judges it.
+The mirror mode of the restore devices, the length of the n restore devices and the parameter sets as they then were were reviewed by working failing cases through them, given only the requirements and the change. The reviewer wrote its own decks on the extracted netlists of the three cells and ran them at the three corners, with mismatch samples where a finding says so. Those decks are not kept in the project, so the figures below are the reviewer's and name no run here. Each finding names the project's own test or row that now judges it. The reviewer did not try the Metal2 lines in DRC, LVS, the LEF or routing, strings of more than two stages, the class rows on mismatch samples at the slow and cold corners, or the comparison with the kit's cells. The change of s2's ``restore_n_l`` to 5.00 um (finding 7) and the rows added for findings 1 and 2 came after the review and were not put to a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -247,10 +247,10 @@ The mirror mode of the restore devices, the length of the n restore devices and 
    * - 1
      - The flag did not power up set on a few mismatch samples at the cold corner with a 10 us ramp, in every class: 2, 1 and 1 of 100 samples of s1, s2 and s3. The latch's storage nodes sit near half the supply until the supply reaches about 0.65 V, after the string has settled, so mismatch decides the state. The latch is the same in every class, so the change did not cause this.
      - serious
-     - None yet. A weaker feedback n device, tried on copies of the netlists here, made nearly every sample power up clear, so the skew needs a design of its own. The block's boot sequence pulses ``TEST`` before it relies on any flag, and a ``TEST`` pulse of 100 ps set every cell at every corner in the review.
+     - None yet. A weaker feedback n device, tried outside CI with the reviewer's power-up deck on an edited copy of each extracted netlist, which are not kept, made nearly every sample power up clear, so the skew needs a design of its own. The block's boot sequence pulses ``TEST`` before it relies on any flag, and a ``TEST`` pulse of 100 ps set every cell at every corner in the review.
      - Rows ``s1_powerup_tail``, ``s2_powerup_tail`` and ``s3_powerup_tail`` run ``benches/powerup_tail.tcl`` on 100 samples at the cold corner. ``flare:spec:s3_powerup_tail`` is pending.
    * - 2
-     - An ion hit on the p diffusion of ``qb`` erases a set flag with less charge than the s3 maximum: 10.6 fC at typ and 8.3 fC at slow, against 16 fC. In s2 the slow corner is within 4 % of its maximum. Laser hits need 21 fC or more. A wider n keeper and a weaker feedback n device, tried on copies of the netlists here, did not help, because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts.
+     - An ion hit on the p diffusion of ``qb`` erases a set flag with less charge than the s3 maximum: 10.6 fC at typ and 8.3 fC at slow, against 16 fC. In s2 the slow corner is within 4 % of its maximum. Laser hits need 21 fC or more. A wider n keeper and a weaker feedback n device, tried outside CI with the charge-injection bench on edited copies of the extracted s3 netlist, which are not kept, did not help, because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts.
      - serious
      - None yet. The flag is safe once the alarm latches have taken it, so the erase matters only for a second hit within the capture time. A hardened flag latch belongs to the hardened-stage work.
      - Rows ``s1_flag_kept_ion``, ``s2_flag_kept_ion`` and ``s3_flag_kept_ion`` count the junctions whose ion hit of the class maximum erases a set flag. ``flare:spec:s3_flag_kept_ion`` is pending.

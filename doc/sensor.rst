@@ -68,7 +68,7 @@ Classes
      - ``restore_l``
      - ``restore_n_l``
      - ``bias_l``
-     - Width
+     - Width (LEF ``SIZE``)
    * - ``flare_sensor_s1``
      - 0.50 um
      - 0.50 um
@@ -113,7 +113,7 @@ The least laser critical charge over the string junctions, from the threshold be
      - 8.61 fC
      - 5.0 to 16.0 fC
 
-In ``flare_sensor_s3`` the latch's ``qb`` needs less charge than the string (7.87 fC at typ in the same run), which the bench prints as ``qcrit_cell_fc``. The ion shape needs less charge than the laser shape in every class, and no row of the specification bounds it. ``reports/sensor_margin.md`` compares each class with the kit's ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``.
+In ``flare_sensor_s3`` the latch's ``qb`` needs less charge than the string (7.87 fC at typ in the same run), which the bench prints as ``qcrit_cell_fc``. In the same run the ion shape needed less charge than the laser shape in every class (4.35 fC for s3 at typ, under its 5.0 fC minimum), and no row of the specification bounds it. ``reports/sensor_margin.md`` compares each class with the kit's ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``.
 
 Limits
 ------

@@ -330,5 +330,27 @@ test injection-8.10 "a supply of nan fails" -setup {
     restore_environment $saved
 } -result {1 {FLARE INJECTION} {SIGNOFF_VDD is no supply in volts}}
 
+# string junctions for the missed count
+proc targets {} {
+    set circuit [injection::read_subckt $::small flare_small]
+    lmap junction [injection::junctions [dict get $circuit devices]] {
+        dict create name [dict get $junction name] state clear junction $junction
+    }
+}
+
+test injection-9.1 "a missed count without string patterns fails" -body {
+    failure {injection::missed {} [targets] {} {string {}} 4e-15}
+} -result {1 {FLARE INJECTION} {a family with a kept state needs --string to count missed junctions}}
+
+test injection-9.2 "string patterns that match no junction fail" -body {
+    failure {injection::missed {} [targets] {} {string {n[0-9]*}} 4e-15}
+} -result {1 {FLARE INJECTION} {no reverse-biased junction lies on the string nets n[0-9]*}}
+
+test injection-9.3 "a junction known below the reference is not missed, one known above is" -body {
+    set hit [lmap target [targets] {expr {[dict get $target junction net] eq "Y" ? $target : [continue]}}]
+    set kept [lmap target $hit {dict create target $target charge [expr {[dict get $target name] eq "Y/n" ? 3e-15 : 5e-15}] bound inside}]
+    injection::missed {} $hit $kept {string Y} 4e-15
+} -output {*missed at 4 fC: Y/p*} -match glob -result 1
+
 file delete -force $scratch
 cleanupTests

@@ -39,8 +39,12 @@ proc flare::cells::sensor::draw {params circuit} {
         set bias_w [size_of $circuit MNB w]
         contact_slot bias_ground VSS "" $edge $gate
         slot bias_diode_n [size_of $circuit MNM l] [list gate $bias_w] none
-        contact_slot bias_n bias_n "" $gate $gate
-        slot bias_source [size_of $circuit MNB l] [list gate $bias_w] none
+        set bias_l [size_of $circuit MNB l]
+
+        # a short bias device would bring its gate landing within M1.b of the bias_n via
+        set clear [expr {[rule via1_pad] / 2 + [rule m1_space] + [rule m1_endcap] + $pad}]
+        contact_slot bias_n bias_n "" $gate [expr {max($gate, $clear - $bias_l)}]
+        slot bias_source $bias_l [list gate $bias_w] none
         contact_slot bias_supply bias_p VDD $gate $gate
         slot bias_diode_p [size_of $circuit MPM l] none [list gate $bias_w]
         contact_slot bias_p "" bias_p $gate $edge
@@ -170,16 +174,19 @@ proc flare::cells::sensor::draw {params circuit} {
 
         # input gate and the wire from the previous node
         # The contact sits left of the gate, so the landing keeps M1.b from the node strap
-        # without widening the node's diffusion.
+        # without widening the node's diffusion. In a mirrored string the wire into a later
+        # odd stage runs on track 3, because its restore via on track 1 is too tall for
+        # M1.b below track 2.
         set x [expr {[get input$k left] - [rule input_offset]}]
-        gate_column input$k 2 $x
+        set track [expr {$mirror && $k > 1 && $k % 2 ? 3 : 2}]
+        gate_column input$k $track $x
         strap node$k
 
         # the TEST pin grows upwards, away from the restore p landing on track 1
         if {$previous eq ""} {
             pin TEST $x 2 $half 440
         } else {
-            wire 2 [get $previous cont] $x
+            wire $track [get $previous cont] $x
         }
         set previous node$k
     }
