@@ -3,30 +3,38 @@ CELLS := $(basename $(notdir $(PARAMS)))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: all views extract kit-cells update-views test signoff check sensor-margin spread-study clean
+# the Verilog delays come from the committed typical Liberty
+LIBERTY := lib/flare_typ_1p20V_25C.lib
 
-all: views extract
+.PHONY: all views extract characterise kit-cells update-views test signoff check sensor-margin spread-study kit-comparison clean
+
+all: views extract characterise
 
 views:
-	$(TCLSH) generator/flare.tcl $(PARAMS)
+	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS)
 
 extract: views
 	$(SIGNOFF) extract signoff/flare.toml $(CELLS)
+
+characterise: extract
+	$(TCLSH) characterise/characterise.tcl $(CELLS)
 
 # the kit's reference cells, extracted as the sensors are
 kit-cells:
 	$(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1
 
 # copies the built views over the committed ones after a change to the generator
-update-views: views
+update-views: characterise
+	cp build/lib/*.lib lib/
+	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS)
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test: kit-cells
+test: extract kit-cells
 	$(TCLSH) tests/all.tcl
 
-signoff: views
+signoff: characterise
 	$(SIGNOFF) run signoff/flare.toml
 
 check: test signoff
@@ -39,6 +47,10 @@ sensor-margin: extract kit-cells
 # mismatch spread over the s1 size points, outside CI
 spread-study:
 	$(TCLSH) studies/spread.tcl studies/spread_points.tcl
+
+# the sensors beside the kit cells, from the typical Liberty files
+kit-comparison:
+	$(TCLSH) studies/kit_comparison.tcl
 
 clean:
 	rm -rf build

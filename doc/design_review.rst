@@ -29,7 +29,7 @@ Findings
      - Polarity errors. A clear output ``CLR = !maj(REQ, ...)`` idles high and holds every sensor and latch clear. Every odd ``stages`` leaves the string output high, so the active-high set holds the flag, three stages included.
      - serious
      - The clear output is ``CLR_N``, active low. ``stages`` must be even, and the parameter reader rejects odd counts.
-     - ``tests/params.test`` rejects every odd count from 1 to 31. The sensor circuit takes ``CLR_N`` as an active-low clear, the polarity the clear cell will drive. The logic check is pending as ``flare:logic``.
+     - ``tests/params.test`` rejects every odd count from 1 to 31. The sensor circuit takes ``CLR_N`` as an active-low clear, the polarity the clear cell will drive. signoff's logic check passes for the three sensors at every corner.
    * - 4
      - Islands under the VDD rail break rule NW.b1. The kit's NWell reaches 0.39 um past the cell top, so a flipped kit row above places VDD NWell in this row from y = 3.39 um. An island there merges with it and shorts its net to VDD.
      - serious
@@ -39,12 +39,12 @@ Findings
      - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
      - serious
      - Reduced-swing outputs carry a ``max_capacitance`` of 15 fF, are characterised only up to it, and state their ``levels`` at that load and the logic check's step. A bench holds a low noise margin of 0.15 V. No reduced-swing output drives ``ALARM_N``, ``CLR_N`` or another long net, and the nets between hardened cells are don't-touch in the block.
-     - Pending are ``flare:spec:hardened_swing``, ``flare:liberty``, ``flare:arcs`` and ``flare:logic``.
+     - Pending is ``flare:spec:hardened_swing``. The reduced-swing views come with the hardened cells, under ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``.
    * - 6
      - The slow corner of the first plan is hot, but cold is the worst corner for the hardened stage, and cooling is a tamper method.
      - serious
      - A third corner, ``cold`` (ss, 1.08 V, -40 C), holds for every row and view.
-     - The cold corner is part of the locked limits and applies to every row. Every ``flare:spec`` row is still pending, and the Liberty view at the cold corner with ``flare:liberty``.
+     - The cold corner is part of the locked limits and applies to every row, and the Liberty view has a cold file, ``lib/flare_cold_1p08V_m40C.lib``.
    * - 7
      - A hit on an isolated well is unbounded in the extracted netlist, because Magic extracts no well junction. At 1 pC, KP went to -13.7 V and the back-generation pulse to -39 V, so rows would be decided by the models far outside their range.
      - serious
@@ -267,13 +267,13 @@ The mirror mode of the restore devices, the length of the n restore devices and 
    * - 5
      - After a ``TEST`` pulse, s1 needs up to 6 ns at the cold corner, and 14 ns at 0.972 V, before a clear holds, because its mirrored restore devices are slow to bring the string back.
      - minor
-     - The recovery from ``TEST`` to ``CLR_N`` is stated in the Liberty view, and the boot sequence waits for it.
-     - ``flare:arcs``, ``block:boot_self_test``
+     - The Liberty view states it as the removal of ``CLR_N`` after ``TEST`` falls, up to 8.81 ns for s1 at the cold corner, and the Verilog models carry it as ``$removal``. The boot sequence must wait for it.
+     - ``tests/liberty_check.test``, ``block:boot_self_test``
    * - 6
      - The bias branch of s1 draws a static current of about 0.94 uA at typ, where the rail-mode cells leak under 1 nA.
      - minor
-     - The Liberty view states the leakage of each state, and a block sizes its sensor count with it.
-     - ``flare:liberty``
+     - The Liberty view states the leakage of each state, 1.13 uW for s1 at typ, and a block sizes its sensor count with it.
+     - signoff's ``arcs`` check (leakage), ``reports/kit_comparison.md``
    * - 7
      - The even node of s2 needed 7.07 fC at typ and up to 7.52 fC over 30 samples, within 6 % of the 8.0 fC maximum, because its n restore device had the p device's length.
      - minor

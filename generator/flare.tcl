@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set flare_root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {params rules circuit schematic layout} {
+foreach part {params rules circuit schematic layout liberty} {
     source [file join $flare_root generator $part.tcl]
 }
 foreach family [lsort [glob -directory [file join $flare_root generator cells] *.tcl]] {
@@ -10,6 +10,11 @@ foreach family [lsort [glob -directory [file join $flare_root generator cells] *
 
 namespace eval flare {
     variable views {xschem lef verilog mag gds netlist}
+
+    # the Liberty table entry that the Verilog delays take: second input
+    # slew and second load, and the first slew for the constraints
+    variable delay_entry {1 1}
+    variable constraint_entry 0
 }
 
 proc flare::fail {message} {
@@ -43,7 +48,7 @@ proc flare::read_file {path} {
 
 # behavioural model
 
-proc flare::verilog {circuit} {
+proc flare::verilog {circuit {library {}} {library_file {}}} {
     set cell [dict get $circuit cell]
     set source [dict get $circuit source]
     set inputs {}
@@ -74,8 +79,84 @@ proc flare::verilog {circuit} {
     append text "\t\tif (!CLR_N)\n\t\t\tflag = 1'b0;\n"
     append text "\t\telse if (TEST)\n\t\t\tflag = 1'b1;\n\n"
     append text "\tbuf (FLAG, flag);\n"
+    append text [specify $cell $library $library_file]
     append text "endmodule\n"
     return $text
+}
+
+# Path delays and timing checks from the typical Liberty. A cell that the
+# Liberty does not hold yet gets none, and the generator says so.
+proc flare::specify {cell library library_file} {
+    variable delay_entry
+    variable constraint_entry
+    if {$library eq ""} {
+        return ""
+    }
+    set found [flare::liberty::children $library cell $cell]
+    if {![llength $found]} {
+        puts "flare: note: $library_file holds no $cell, so its Verilog has no delays"
+        return ""
+    }
+    set group [lindex $found 0]
+    lassign $delay_entry row column
+    set delays {}
+    set checks {}
+    foreach pin [flare::liberty::children $group pin] {
+        set name [dict get $pin name]
+        foreach timing [flare::liberty::timings $pin] {
+            lassign $timing related type timing_group
+            switch -glob -- $type {
+                preset - clear - combinational* {
+                    set values {}
+                    foreach table {cell_rise cell_fall} {
+                        foreach found_table [flare::liberty::children $timing_group $table] {
+                            set read [flare::liberty::table $library $found_table]
+                            lappend values [format %.4g [lindex [dict get $read rows] $row $column]]
+                            lassign [dict get $read indices] slews loads
+                            set entry "input slew [lindex $slews $row] ns, load [lindex $loads $column] pF"
+                        }
+                    }
+                    if {[llength $values] == 1} {
+                        lappend delays "\t\t($related => $name) = [lindex $values 0];"
+                    } else {
+                        lappend delays "\t\t($related => $name) = ([join $values {, }]);"
+                    }
+                }
+                min_pulse_width {
+                    foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+                        foreach found_table [flare::liberty::children $timing_group $table] {
+                            set read [flare::liberty::table $library $found_table]
+                            lappend checks "\t\t\$width($edge $name, [format %.4g [lindex [dict get $read rows] 0 $constraint_entry]]);"
+                            set check_slew [lindex [dict get $read indices] 0 $constraint_entry]
+                        }
+                    }
+                }
+                removal_* - recovery_* {
+                    lassign [split $type _] check sense
+                    set reference [expr {$sense eq "rising" ? "posedge" : "negedge"}]
+                    foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+                        foreach found_table [flare::liberty::children $timing_group $table] {
+                            set read [flare::liberty::table $library $found_table]
+                            lappend checks "\t\t\$${check}($edge $name, $reference $related, [format %.4g [lindex [dict get $read rows] 0 $constraint_entry]]);"
+                            set check_slew [lindex [dict get $read indices] 0 $constraint_entry]
+                        }
+                    }
+                }
+                default {
+                    fail "$library_file: $cell has a $type arc, which the Verilog writer does not know"
+                }
+            }
+        }
+    }
+    set lines [list "" "\tspecify"]
+    if {[info exists entry]} {
+        lappend lines "\t\t// [file rootname [file tail $library_file]], $entry"
+    }
+    if {[info exists check_slew]} {
+        lappend lines "\t\t// timing checks at slew $check_slew ns"
+    }
+    lappend lines {*}$delays {*}$checks "\tendspecify"
+    return "[join $lines \n]\n"
 }
 
 # layout in Magic
@@ -183,7 +264,7 @@ proc flare::source_name {root params_file} {
     return $params_file
 }
 
-proc flare::generate {root params_file scratch} {
+proc flare::generate {root params_file scratch {library {}} {library_file {}}} {
     set params [flare::params::read $params_file]
     set cell [dict get $params cell]
     set source [source_name $root $params_file]
@@ -193,7 +274,7 @@ proc flare::generate {root params_file scratch} {
     }
 
     flare::schematic::write $circuit [file join $scratch xschem]
-    write_file [file join $scratch verilog $cell.v] [verilog $circuit]
+    write_file [file join $scratch verilog $cell.v] [verilog $circuit $library $library_file]
 
     set ports {}
     foreach port [dict get $circuit ports] {
@@ -216,12 +297,22 @@ proc flare::generate {root params_file scratch} {
 proc flare::main {arguments} {
     global flare_root
     set out [file join $flare_root build]
-    if {[lindex $arguments 0] eq "--out"} {
-        set out [lindex $arguments 1]
-        set arguments [lrange $arguments 2 end]
+    set library {}
+    set library_file {}
+    while {[lindex $arguments 0] in {--out --liberty}} {
+        set arguments [lassign $arguments option value]
+        if {$value eq ""} {
+            fail "$option needs a value"
+        }
+        if {$option eq "--out"} {
+            set out $value
+        } else {
+            set library_file $value
+            set library [flare::liberty::read $value]
+        }
     }
     if {![llength $arguments]} {
-        fail "usage: flare.tcl ?--out FOLDER? PARAMS..."
+        fail "usage: flare.tcl ?--out FOLDER? ?--liberty FILE? PARAMS..."
     }
 
     # everything goes to a scratch folder and moves into place only when all cells passed
@@ -232,7 +323,7 @@ proc flare::main {arguments} {
     set cells {}
     if {[catch {
         foreach params_file $arguments {
-            lappend cells [generate $flare_root $params_file $scratch]
+            lappend cells [generate $flare_root $params_file $scratch $library $library_file]
         }
     } message options]} {
         file delete -force $scratch

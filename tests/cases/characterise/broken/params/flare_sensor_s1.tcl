@@ -1,0 +1,11 @@
+cell        flare_sensor_s1
+family      sensor
+kit         ihp-sg13g2
+stages      2
+restore_w   0.15
+restore_l   0.50
+restore_n_l 0.50
+bias_l      5.00
+collect_w   0.15
+set_w       0.30
+latch       standard

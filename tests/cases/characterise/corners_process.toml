@@ -1,0 +1,6 @@
+[[corner]]
+name = "typ"
+process = "nokit"
+vdd = 1.2
+temp = 25
+lib = ["lib/flare_typ_1p20V_25C.lib"]

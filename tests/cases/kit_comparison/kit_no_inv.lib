@@ -1,0 +1,65 @@
+/* The templates' indices differ from the tables' own, which the reader must take. */
+library (kit_small) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  lu_table_template (TIMING_DELAY_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.5, 1.0");
+    index_2 ("0.5, 1.0");
+  }
+  power_lut_template (POWER_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.5, 1.0");
+    index_2 ("0.5, 1.0");
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 50;
+    cell_leakage_power : 500;
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.19, 0.2", \
+            "0.29, 0.3" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.28, 0.3", "0.38, 0.4");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.04, 0.045", "0.05, 0.055");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.03, 0.035", "0.04, 0.045");
+        }
+      }
+    }
+  }
+}

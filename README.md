@@ -14,6 +14,10 @@ odal-flare is a library of laser and charge-injection tamper sensor cells for th
 
 Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet.
 
+## Timing and power views
+
+The characteriser under `characterise/` simulates each extracted cell in ngspice at the three corners of the specification and writes `lib/flare_typ_1p20V_25C.lib`, `lib/flare_slow_1p08V_125C.lib` and `lib/flare_cold_1p08V_m40C.lib`. They hold delay and slew tables on the kit's grid, pin capacitance, internal energy, leakage by state, and the `TEST` and `CLR_N` pulse widths and removal. The Verilog models take their `specify` delays from the typical Liberty. `doc/characterisation.rst` describes the method, and `reports/kit_comparison.md` sets each class beside the kit's reference cells.
+
 ## Benches
 
 The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch.
@@ -22,13 +26,15 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library: views from the parameter sets, then the extracted netlists |
+| `make` | builds the library: views from the parameter sets, the extracted netlists and the Liberty |
 | `make check` | runs the unit tests and the whole sign-off, and prints the open items |
-| `make update-views` | copies the built schematics, symbols, LEF and Verilog over the committed ones |
+| `make characterise` | writes the Liberty of every cell to `build/lib/` |
+| `make update-views` | copies the built Liberty over the committed one, then the schematics, symbols, LEF and Verilog built from it |
 | `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
 | `make spread-study` | writes `reports/threshold_spread.md`, the mismatch spread of one class over its size points |
+| `make kit-comparison` | writes `reports/kit_comparison.md` from the committed typical Liberty and the kit's |
 
-Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/` and the models in `verilog/` are generated and committed, and the sign-off compares them with the ones just built.
+Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/`, the Liberty in `lib/` and the models in `verilog/` are generated and committed, and the sign-off compares them with the ones just built.
 
 ## Required tools
 
