@@ -90,7 +90,7 @@ The ``[[fault]]`` ``dropped_load_energy`` plants a characteriser that keeps the 
 Results
 -------
 
-The figures below are read from the committed Liberty files, which ``make characterise`` wrote in the run of the commit that added this section. Delays are at input slew 0.0966 ns and load 0.0234 pF, constraints at slew 0.0186 ns, leakage is ``cell_leakage_power``.
+The figures below are read from the committed Liberty files, which ``make characterise`` wrote for commit e2fc57a. Delays are at input slew 0.0966 ns and load 0.0234 pF, constraints at slew 0.0186 ns, leakage is ``cell_leakage_power``.
 
 .. list-table::
    :header-rows: 1

@@ -48,5 +48,5 @@ Each ratio divides a sensor's figure (source O) by the kit cell's figure (source
 
 | Source | Liberty |
 |---|---|
-| O | `lib/flare_typ_1p20V_25C.lib`, uncommitted, written by characterise/characterise.tcl |
+| O | `lib/flare_typ_1p20V_25C.lib` at commit e2fc57a |
 | K | the kit's Liberty sg13g2_stdcell_typ_1p20V_25C, as shipped |
