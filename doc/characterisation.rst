@@ -77,7 +77,7 @@ The generator writes each model's ``specify`` block from the typical Liberty. Pa
 Checks
 ------
 
-signoff's ``logic``, ``liberty`` and ``arcs`` checks simulate the cells again against these views, and ``rebuilt`` compares the committed Liberty with the one just built within 1 %. The sensor needs more time between input vectors than signoff derives from the Liberty, so ``signoff/flare.toml`` sets ``step_ns`` longer than the largest removal.
+signoff's ``logic``, ``liberty`` and ``arcs`` checks simulate the cells again against these views, and ``rebuilt`` compares the committed Liberty with the one just built within 1 %. The sensor needs more time between input vectors than signoff derives from the Liberty, so ``signoff/flare.toml`` sets ``step_ns`` longer than the largest removal, and ``tests/liberty_check.test`` fails when it is not.
 
 signoff's ``arcs`` check prints the energies and the removal as not simulated for these cells. ``tests/liberty_check.test`` simulates them a second time on the extracted netlists against the committed typical Liberty:
 

@@ -96,6 +96,20 @@ test characterise-2.6 "a garbled grid point fails" -body {
     lindex [failure {characterise::liberty::check_grid slews {0.0186 0.5x} $characterise::liberty::slew_range}] 2
 } -result {grid slews: 0.5x is no number}
 
+# area
+
+test characterise-2.7 "the area is the LEF's size" -body {
+    format %.4f [characterise::cell_size [file join $root lef flare_sensor_s1.lef] flare_sensor_s1]
+} -result 67.1328
+
+test characterise-2.8 "a LEF without SIZE fails" -body {
+    lindex [failure {characterise::cell_size [file join $cases no_size.lef] flare_sensor_s1}] 2
+} -match glob -result {*no_size.lef: no SIZE in the macro flare_sensor_s1}
+
+test characterise-2.9 "a LEF of another cell fails" -body {
+    lindex [failure {characterise::cell_size [file join $root lef flare_sensor_s1.lef] flare_sensor_s2}] 2
+} -match glob -result {*flare_sensor_s1.lef: no macro flare_sensor_s2}
+
 # stimulus
 
 test characterise-3.1 "a straight edge spans its slew over 60 % of the swing" -body {

@@ -134,6 +134,71 @@ test liberty-check-2.2 "flare_sensor_s1 stays clear with CLR_N held low and rele
     released flare_sensor_s1 $removal
 } -result 0
 
+# signoff's logic check holds each vector for step_ns, which must outlast
+# every removal, or a legal vector sequence would set the flag again
+proc greatest_removal {files} {
+    set greatest 0.0
+    foreach file $files {
+        set library [flare::liberty::read $file]
+        foreach cell [flare::liberty::children $library cell] {
+            foreach pin [flare::liberty::children $cell pin] {
+                foreach timing [flare::liberty::timings $pin] {
+                    if {![string match removal_* [lindex $timing 1]]} {
+                        continue
+                    }
+                    foreach table [flare::liberty::children [lindex $timing 2] rise_constraint] {
+                        foreach row [dict get [flare::liberty::table $library $table] rows] {
+                            foreach value $row {
+                                set greatest [expr {max($greatest, $value)}]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {!($greatest > 0)} {
+        error "no removal in [join $files {, }]"
+    }
+    return $greatest
+}
+
+proc step_outlasts {step files} {
+    expr {$step > [greatest_removal $files]}
+}
+
+set check_cases [file join $root tests cases characterise]
+set early [file join $check_cases small.lib]
+set late [file join $check_cases removal_late.lib]
+
+test liberty-check-3.1 "the greatest removal is found in either order of the files" -body {
+    list [greatest_removal [list $early $late]] [greatest_removal [list $late $early]]
+} -result {2.0 2.0}
+
+test liberty-check-3.2 "a step equal to the greatest removal does not outlast it" -body {
+    list [step_outlasts 2.0 [list $early $late]] [step_outlasts 2.01 [list $early $late]]
+} -result {0 1}
+
+test liberty-check-3.3 "a garbled removal fails" -body {
+    catch {greatest_removal [list [file join $check_cases removal_garbled.lib]]} message
+    set message
+} -result {table rise_constraint: "1.6.1" is no number}
+
+test liberty-check-3.4 "a Liberty without a removal fails" -body {
+    catch {greatest_removal [list [file join $check_cases no_removal.lib]]} message
+    set message
+} -match glob -result {no removal in *no_removal.lib}
+
+test liberty-check-3.5 "the sign-off's vector step outlasts every removal" -body {
+    set channel [open [file join $root signoff flare.toml] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^step_ns\s*=\s*([0-9.]+)\s*$} $text -> step]} {
+        error "signoff/flare.toml sets no step_ns"
+    }
+    step_outlasts $step [glob -directory [file join $root lib] *.lib]
+} -result 1
+
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests
 file delete -force $scratch
