@@ -100,7 +100,7 @@ proc characterise::main {arguments} {
     variable budget
     set options [dict create --limits signoff/flare.limits.toml --extracted build/extracted \
         --lef build/lef --params params --out build/lib --work build/characterise \
-        --jobs [cores] --budget $budget]
+        --jobs {} --budget $budget]
     set cells {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -116,6 +116,9 @@ proc characterise::main {arguments} {
     }
     if {![llength $cells]} {
         usage
+    }
+    if {[dict get $options --jobs] eq ""} {
+        dict set options --jobs [cores]
     }
     foreach key {--jobs --budget} {
         if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 1} {

@@ -1,8 +1,6 @@
 namespace eval characterise {
     variable transients 0
     variable budget 4000
-    variable workers 1
-    variable work build/characterise
     variable running {}
     variable queue {}
     variable results {}
@@ -19,11 +17,7 @@ proc characterise::cores {} {
 }
 
 proc characterise::prepare_workers {folder count} {
-    variable workers
-    variable work
     variable free
-    set work $folder
-    set workers $count
     set free {}
     for {set index 1} {$index <= $count} {incr index} {
         set place [file join $folder worker$index]

@@ -6,7 +6,7 @@ Characterisation
 Running
 -------
 
-Every measurement is one ngspice deck with one transient. The decks run one ngspice thread each, as many at once as the machine has cores, and each worker has its own folder under ``build/characterise/`` with its own ``.spiceinit``. ngspice runs with ``PDK=ihp-sg13g2``. Each transient is bounded by a count of accepted points, and the run by a count of transients (4,000 by default, ``--budget``). The whole library of three cells at three corners takes 2,097 transients.
+Every measurement is one ngspice deck with one transient. The decks run one ngspice thread each, as many at once as the machine has cores, and each worker has its own folder under ``build/characterise/`` with its own ``.spiceinit``. ngspice runs with ``PDK=ihp-sg13g2``. Each transient is bounded by a count of accepted points, and the run by a count of transients (4,000 by default, ``--budget``). The whole library of three cells at three corners took 2,097 transients in the CI run of commit 6cac247, as ``make characterise`` printed it.
 
 A deck that crashes, a measure that fails, a transient that stops short or crawls, an output that has not settled at the end of its window, and a final level between 10 % and 90 % of the supply each stop the run with the deck's name. No deck starts after a failure, and the Liberty files are written to a scratch folder and moved into place only when every cell at every corner is complete.
 

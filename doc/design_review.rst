@@ -267,12 +267,12 @@ The mirror mode of the restore devices, the length of the n restore devices and 
    * - 5
      - After a ``TEST`` pulse, s1 needs up to 6 ns at the cold corner, and 14 ns at 0.972 V, before a clear holds, because its mirrored restore devices are slow to bring the string back.
      - minor
-     - The Liberty view states it as the removal of ``CLR_N`` after ``TEST`` falls, up to 8.81 ns for s1 at the cold corner, and the Verilog models carry it as ``$removal``. The boot sequence must wait for it.
+     - The Liberty view states it as the removal of ``CLR_N`` after ``TEST`` falls, up to 8.81 ns for s1 at the cold corner in the Liberty written for commit e2fc57a, and the Verilog models carry it as ``$removal``. The boot sequence must wait for it.
      - ``tests/liberty_check.test``, ``block:boot_self_test``
    * - 6
      - The bias branch of s1 draws a static current of about 0.94 uA at typ, where the rail-mode cells leak under 1 nA.
      - minor
-     - The Liberty view states the leakage of each state, 1.13 uW for s1 at typ, and a block sizes its sensor count with it.
+     - The Liberty view states the leakage of each state, 1.13 uW for s1 at typ in the Liberty written for commit e2fc57a, and a block sizes its sensor count with it.
      - signoff's ``arcs`` check (leakage), ``reports/kit_comparison.md``
    * - 7
      - The even node of s2 needed 7.07 fC at typ and up to 7.52 fC over 30 samples, within 6 % of the 8.0 fC maximum, because its n restore device had the p device's length.

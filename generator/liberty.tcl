@@ -52,7 +52,7 @@ proc flare::liberty::parse {file text} {
     set tokens [tokens $file $text]
     set index 0
     set group [statement $file $tokens index]
-    if {[dict get $group type] ne "library" || [llength [dict get $group groups]] == 0 && [dict size [dict get $group attributes]] == 0} {
+    if {![dict exists $group type] || [dict get $group type] ne "library"} {
         fail "$file: no library group"
     }
     if {$index != [llength $tokens]} {

@@ -4,11 +4,7 @@ namespace eval margin {
     variable report reports/sensor_margin.md
     variable workers 3
 
-    variable corners {
-        typ  {process tt vdd 1.2 temp 25}
-        slow {process ss vdd 1.08 temp 125}
-        cold {process ss vdd 1.08 temp -40}
-    }
+    variable limits signoff/flare.limits.toml
 
     # The kit references are chosen so that each threshold falls inside the
     # decade below twice the reference at every corner.
@@ -35,6 +31,15 @@ namespace eval margin {
 
 proc margin::fail {message} {
     return -code error -errorcode {FLARE MARGIN} $message
+}
+
+# the specification's corners, by name
+source [file join $margin::root characterise corners.tcl]
+namespace eval margin {
+    variable corners {}
+    foreach corner [characterise::read_corners [file join $root $limits]] {
+        dict set corners [dict get $corner name] $corner
+    }
 }
 
 # corner header

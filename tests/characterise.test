@@ -300,7 +300,7 @@ test characterise-6.6 "two decks of one name fail" -body {
 test characterise-6.7 "a crashed cell writes no Liberty" -body {
     set out [file join $scratch broken_out]
     set result [failure {characterise::main [list --limits [file join $cases corners_typ.toml] \
-        --params [file join $cases broken params] --extracted [file join $cases broken extracted] \
+        --params [file join $root params] --extracted [file join $cases broken extracted] \
         --lef [file join $root lef] --out $out --work [file join $scratch broken_work] --jobs 1 flare_sensor_s1]}]
     list [lindex $result 0] [string match {deck *flare_sensor_s1-typ-*.sp: ngspice failed*} [lindex $result 2]] \
         [glob -nocomplain -directory $out *.lib]
@@ -338,6 +338,10 @@ test characterise-7.5 "a garbled table value fails" -body {
     set library [flare::liberty::read [file join $cases garbled.lib]]
     lindex [failure {flare::specify flare_small $library lib/garbled.lib}] 2
 } -result {table cell_rise: "0.4x" is no number}
+
+test characterise-7.7 "a file without a library group fails" -body {
+    lindex [failure {flare::liberty::read [file join $cases no_library.lib]}] 2
+} -match glob -result {*no_library.lib: no library group}
 
 test characterise-7.6 "a missing Liberty fails" -body {
     lindex [failure {flare::liberty::read [file join $cases none.lib]}] 2

@@ -1,0 +1,3 @@
+cell (flare_small) {
+  area : 1.0;
+}
