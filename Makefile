@@ -1,17 +1,20 @@
 PARAMS := $(sort $(wildcard params/*.tcl))
 CELLS := $(basename $(notdir $(PARAMS)))
+
+# hardened study circuits, schematics only until the study settles them
+HARDENED := $(sort $(wildcard params/hardened/*.tcl))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
 # the Verilog delays come from the committed typical Liberty
 LIBERTY := lib/flare_typ_1p20V_25C.lib
 
-.PHONY: all views extract characterise kit-cells update-views test signoff check sensor-margin spread-study kit-comparison clean
+.PHONY: all views extract characterise kit-cells update-views test signoff check sensor-margin spread-study kit-comparison hardened-study clean
 
 all: views extract characterise
 
 views:
-	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS)
+	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS) $(HARDENED)
 
 extract: views
 	$(SIGNOFF) extract signoff/flare.toml $(CELLS)
@@ -26,7 +29,7 @@ kit-cells:
 # copies the built views over the committed ones after a change to the generator
 update-views: characterise
 	cp build/lib/*.lib lib/
-	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS)
+	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS) $(HARDENED)
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
@@ -51,6 +54,10 @@ spread-study:
 # the sensors beside the kit cells, from the typical Liberty files
 kit-comparison:
 	$(TCLSH) studies/kit_comparison.tcl
+
+# both hardened variants on their schematics against the kit, outside CI
+hardened-study:
+	$(TCLSH) studies/hardened_stage.tcl
 
 clean:
 	rm -rf build

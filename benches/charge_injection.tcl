@@ -4,7 +4,20 @@ source [file join $here families.tcl]
 
 proc injection::options {arguments} {
     set options [dict create family sensor weakest {} string {} only {} reference {}]
-    foreach {key value} $arguments {
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index} {
+        set key [lindex $arguments $index]
+        if {$key eq "--every"} {
+            dict set options every 1
+            continue
+        }
+        if {$key ni {--cell --family --reference --weakest --string --only --islands --low --high}} {
+            fail "unknown option $key"
+        }
+        if {$index + 1 == $count} {
+            fail "option $key has no value"
+        }
+        set value [lindex $arguments [incr index]]
         switch -- $key {
             --cell {dict set options cell $value}
             --family {dict set options family $value}
@@ -12,14 +25,37 @@ proc injection::options {arguments} {
             --weakest {dict set options weakest [split $value ,]}
             --string {dict set options string [split $value ,]}
             --only {dict set options only [split $value ,]}
-            default {fail "unknown option $key"}
+            --islands {dict set options islands [read_islands $value]}
+            --low {dict set options low $value}
+            --high {dict set options high $value}
         }
-    }
-    if {[llength $arguments] % 2} {
-        fail "option [lindex $arguments end] has no value"
     }
     if {![dict exists $options cell]} {
         fail "no --cell"
+    }
+    if {[dict exists $options every]} {
+        foreach name {low high} {
+            if {![dict exists $options $name]} {
+                fail "--every needs --low and --high in fC"
+            }
+            if {![positive [dict get $options $name]]} {
+                fail "--$name needs a charge in fC above 0"
+            }
+        }
+        if {[dict get $options low] >= [dict get $options high]} {
+            fail "--low must be below --high"
+        }
+        foreach name {reference weakest string} {
+            if {[dict get $options $name] ne ""} {
+                fail "--every searches from --low to --high and takes no --$name"
+            }
+        }
+        return $options
+    }
+    foreach name {low high} {
+        if {[dict exists $options $name]} {
+            fail "--$name needs --every"
+        }
     }
     if {![positive [dict get $options reference]]} {
         fail "--reference needs a charge in fC above 0"
@@ -49,12 +85,28 @@ proc injection::body {setup state {hit {}}} {
     set circuit [dict get $setup circuit]
     set vdd [dict get $setup vdd]
     set lines [list ".include [dict get $setup header]" ".include [dict get $setup netlist]"]
+    if {[llength [dict get $setup islands]] > 0} {
+        variable island_options
+        lappend lines {*}[dict get $setup library] $island_options
+    }
     lappend lines "vsupply VDD 0 $vdd" "vground VSS 0 0"
     dict for {port points} [dict get $family states $state inputs] {
         lappend lines "v[string tolower $port] $port 0 [pwl $points $vdd]"
     }
     lappend lines "xdut [join [dict get $circuit ports]] [dict get $setup cell]"
     lappend lines "cload [dict get $family output] 0 [dict get $family load]"
+    if {[dict exists $family states $state initial]} {
+        set values {}
+        dict for {net share} [dict get $family states $state initial] {
+            lappend values [format "v(%s)=%.6g" [node $circuit $net] [expr {$share * $vdd}]]
+        }
+        lappend lines ".ic [join $values]"
+    }
+    set index 0
+    foreach island [dict get $setup islands] {
+        incr index
+        lappend lines [island_line $index $island [node $circuit [dict get $island net]]]
+    }
     if {$hit ne ""} {
         lassign $hit junction charge shape
         lappend lines [hit_line $junction [node $circuit [dict get $junction net]] \
@@ -158,25 +210,57 @@ proc injection::main {arguments} {
         fail "$cell has ports [dict get $circuit ports], the family [dict get $options family] has [dict get $family ports]"
     }
 
+    set islands {}
+    set library {}
+    if {[dict exists $options islands]} {
+        set islands [dict get $options islands]
+        check_islands $islands [dict get $circuit devices]
+        check_diodes
+    }
+
     set folder [file join [dict get $environment SIGNOFF_DIR] injection]
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder
+    set netlist [simulation_netlist [dict get $environment SIGNOFF_NETLIST] [dict get $circuit devices] $folder]
+    if {[llength $islands] > 0} {
+        set library [list ".include [split_library $folder]"]
+    }
 
     set vdd [dict get $environment SIGNOFF_VDD]
     set junctions [junctions [dict get $circuit devices]]
+    foreach island $islands {
+        lappend junctions [island_junction $island]
+    }
     set setup [dict create cell $cell family $family circuit $circuit vdd $vdd \
-        folder $folder junctions $junctions \
-        header [dict get $environment SIGNOFF_HEADER] netlist [dict get $environment SIGNOFF_NETLIST]]
-    set reference [expr {[dict get $options reference] * 1e-15}]
-    set high [expr {2.0 * $reference}]
-    set low [expr {$high / $decade}]
+        folder $folder junctions $junctions islands $islands library $library \
+        header [dict get $environment SIGNOFF_HEADER] netlist $netlist]
     set sample [expr {[dict get $environment SIGNOFF_SEED] ne ""}]
 
     note "states not used: [dict get $family unused]"
-    note "well junctions: none extracted, and none added for the family [dict get $options family]"
+    if {$netlist ne [dict get $environment SIGNOFF_NETLIST]} {
+        note "M devices are simulated as subcircuit calls from $netlist"
+    }
+    if {[llength $islands] == 0} {
+        note "well junctions: none extracted, and none added for the family [dict get $options family]"
+    }
+    foreach island $islands {
+        set net [dict get $island net]
+        if {[dict get $island kind] eq "nwell"} {
+            set placed "ddnwpsub from $net to VSS"
+        } else {
+            set placed "isolbox from $net to an NWell at VDD over VSS"
+        }
+        set junction [island_junction $island]
+        note "island $net: the kit's $placed, its sidewall capacitances split, w=[dict get $island width] um l=[dict get $island length] um,\
+            hit as [dict get $junction name] ([dict get $junction type] against [dict get $junction body])"
+    }
+    if {[llength $library] > 0} {
+        note "island diodes: [lindex $library 0]"
+    }
 
     # threshold states
+    set every [dict exists $options every]
     set hit {}
     set upset_before 0
     foreach state [dict get $family threshold] {
@@ -184,14 +268,19 @@ proc injection::main {arguments} {
         lassign [split_by_bias $junctions [dict get $result voltages] $vdd] state_hit lowfield
         note "state $state: [llength $state_hit] junctions hit, [llength $lowfield] below a tenth of the supply not simulated"
         foreach junction $lowfield {
-            note "not simulated in state $state: [dict get $junction name] at [volts [dict get $junction bias]] V"
+            if {$every} {
+                puts "lowfield $state [dict get $junction name] [volts [dict get $junction bias]]"
+            } else {
+                note "not simulated in state $state: [dict get $junction name] at [volts [dict get $junction bias]] V"
+            }
         }
-        if {![dict get $result holds]} {
+        set holds [dict get $result holds]
+        if {!$holds} {
             note "the output leaves its level in state $state without a hit, so the cell is already upset"
             set upset_before 1
         }
         foreach junction $state_hit {
-            lappend hit [dict create name [label $family $state $junction] state $state junction $junction]
+            lappend hit [dict create name [label $family $state $junction] state $state junction $junction holds $holds]
         }
     }
     set only [dict get $options only]
@@ -201,6 +290,13 @@ proc injection::main {arguments} {
             fail "--only names junctions that are not reverse-biased: [join $only ,]"
         }
     }
+    if {$every} {
+        every $setup $hit [expr {[dict get $options low] * 1e-15}] [expr {[dict get $options high] * 1e-15}]
+        return
+    }
+    set reference [expr {[dict get $options reference] * 1e-15}]
+    set high [expr {2.0 * $reference}]
+    set low [expr {$high / $decade}]
 
     set figures {}
     set patterns [dict get $options string]
@@ -301,6 +397,56 @@ proc injection::report_kept {kept shape} {
             note "junction $index ($shape): $text"
         }
     }
+}
+
+# Every mode bisects each reverse-biased junction from low to high. A
+# junction whose runs fail is reported as failed and the others go on;
+# the bench then fails once the figures are printed.
+proc injection::every {setup hit low high} {
+    variable transients
+    if {[llength $hit] == 0} {
+        fail "no junction is reverse-biased in a threshold state"
+    }
+    set results {}
+    set failed 0
+    foreach target $hit {
+        set state [dict get $target state]
+        set name [dict get $target junction name]
+        if {![dict get $target holds]} {
+            puts "junction $state $name failed the output leaves its level without a hit"
+            incr failed
+            continue
+        }
+        try {
+            set result [bisect [list injection::upset_at $setup laser $target] $low $high]
+        } trap {FLARE INJECTION} problem {
+            puts "junction $state $name failed $problem"
+            incr failed
+            continue
+        }
+        puts "junction $state $name [fc [dict get $result charge]] [dict get $result bound]"
+        lappend results [dict merge $result [dict create target $target]]
+    }
+
+    if {[llength $results] > 0} {
+        set least [least $results]
+        if {[dict get $least bound] eq "above"} {
+            note "no junction upsets the cell at [fc $high] fC"
+        }
+        puts "qcrit_fc = [fc [dict get $least charge]]"
+    }
+    puts "failed = $failed"
+    puts "transients = $transients"
+    if {$failed > 0} {
+        fail "$failed of [llength $hit] junctions failed"
+    }
+}
+
+proc injection::least {results} {
+    if {[llength $results] == 0} {
+        fail "no charges to take the least of"
+    }
+    return [lindex [lsort -command injection::by_charge $results] 0]
 }
 
 # nominal: screen every junction at the top of the decade, then bisect
@@ -454,6 +600,81 @@ proc injection::erased {setup state reference} {
         lappend counts $erased
     }
     return $counts
+}
+
+# kit reference majority
+
+# the kit cells' transistor lines, by cell, with their ports
+proc injection::kit_cells {file cells} {
+    if {![file readable $file]} {
+        fail "$file: cannot read the kit's cell netlist"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set cell {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] in $cells} {
+            set cell [lindex $words 1]
+            dict set result $cell [dict create ports [lrange $words 2 end] devices {}]
+        } elseif {$cell ne "" && $first eq ".ends"} {
+            set cell {}
+        } elseif {$cell ne "" && [string match x* $first]} {
+            if {[llength $words] < 6} {
+                fail "$file: garbled device line in $cell: $line"
+            }
+            dict with result $cell {
+                lappend devices $words
+            }
+        } elseif {$cell ne "" && $first ne "" && ![string match {\**} $first]} {
+            fail "$file: unexpected line in $cell: $line"
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $result $cell] || [llength [dict get $result $cell devices]] == 0} {
+            fail "$file: no transistors of $cell"
+        }
+    }
+    return $result
+}
+
+# Writes kit_majority (A B C -> Y, not inverting) from two sg13g2_nand2_1
+# and one sg13g2_o21ai_1. Devices and inner nets take the instance name
+# as a prefix.
+proc injection::kit_majority_netlist {path} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set file $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    set cells [kit_cells $file {sg13g2_nand2_1 sg13g2_o21ai_1}]
+    set instances {
+        nand_ab sg13g2_nand2_1 {Y nand_ab_Y A A B B VDD VDD VSS VSS}
+        or_c sg13g2_o21ai_1 {Y or_c_Y A1 A A2 B B1 C VDD VDD VSS VSS}
+        nand_y sg13g2_nand2_1 {Y Y A nand_ab_Y B or_c_Y VDD VDD VSS VSS}
+    }
+    set lines [list "* kit_majority, written by benches/charge_injection.tcl from the kit's sg13g2_stdcell.spice" \
+        "* Y = nand2(nand2(A, B), o21ai(A1=A, A2=B, B1=C))" \
+        ".subckt kit_majority A B C Y VDD VSS"]
+    foreach {instance cell connections} $instances {
+        set ports [dict get $cells $cell ports]
+        if {[lsort $ports] ne [lsort [dict keys $connections]]} {
+            fail "$file: $cell has the ports $ports"
+        }
+        foreach words [dict get $cells $cell devices] {
+            set nets {}
+            foreach net [lrange $words 1 4] {
+                lappend nets [expr {[dict exists $connections $net] ? [dict get $connections $net] : "${instance}_$net"}]
+            }
+            lappend lines [join [list X${instance}_[string range [lindex $words 0] 1 end] {*}$nets {*}[lrange $words 5 end]]]
+        }
+    }
+    lappend lines ".ends kit_majority"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

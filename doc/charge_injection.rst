@@ -29,7 +29,7 @@ An n diffusion collects by pulling its node towards its body, and a p diffusion 
 Junctions and states
 --------------------
 
-Every drain and source that is not tied to its own body is a junction, named after its net and diffusion (``n1/n``, ``n2/p``). Magic extracts no well junction, and the sensor family has no isolated well, so the bench adds none and says so.
+Every drain and source that is not tied to its own body is a junction, named after its net and diffusion (``n1/n``, ``n2/p``). Where one net has the same diffusion in two wells, each junction also names its body (``Y/p@kp``, ``Y/p@inb``). Neither Magic nor the schematic gives a well junction. The sensors have no isolated well, so their benches add none and say so. The islands of the hardened stages are added as described under Islands.
 
 A family lists the stable states of its cell, with the inputs that reach each state and the output level the state holds. The bench first runs every state without a hit and reads each junction's reverse bias at the time of the hit. A junction reverse-biased by more than a tenth of the supply is hit. Every other junction is printed as not simulated, because SPICE does not model low-field collection. A state whose output has already left its level before the hit gives a critical charge of 0.
 
@@ -45,6 +45,87 @@ A mismatch sample bisects only the three junctions that ``--weakest`` names, wit
 ``qcrit_fc`` is the least laser charge over the junctions of the string nets that ``--string`` names, and ``qcrit_cell_fc`` the least over every junction, the flag latch included. When none of the three weakest lies on the string, the weakest string junction is found in the same way. The ion shape is bisected on the three kept junctions.
 
 ``missed`` counts the string junctions that a laser hit of the reference charge leaves without an upset, and ``erased`` and ``erased_ion`` the junctions whose laser or ion hit of the reference charge upsets the kept state (the set flag). They are printed at nominal only.
+
+Islands
+-------
+
+``--islands`` lists the isolated wells of a cell as ``NET:KIND:W:L`` entries, with the sizes in um. The bench adds each well's junction from the kit's diode models and hits it like any other junction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Well
+     - Model
+     - Junction hit
+   * - ``nwell``
+     - NWell island tied to ``NET``, over the substrate
+     - ``ddnwpsub`` from ``NET`` to ``VSS``
+     - ``NET/well``, n over ``VSS``
+   * - ``pwell``
+     - p-well tied to ``NET``, over nBuLay inside an NWell at ``VDD``
+     - ``isolbox`` with ``isosub`` on ``NET``, ``NWell`` on ``VDD`` and ``bn`` on ``VSS``
+     - ``NET/well``, p under ``VDD``
+
+A net that no device uses as its body, an nwell under n devices or a pwell under p devices, and a p-well whose width or length is 2.1 um or less or whose width and length add to 5.7 um or less are refused. Below these sizes the ``isolbox`` model's inner well or the perimeter of its capacitance diode turns negative.
+
+ngspice continues the depletion charge of a sidewall junction in forward bias with the coefficient of the bottom junction, so the charge jumps where the forward bias passes ``FC`` times the sidewall potential, and a transient that crosses the jump stops with a time step too small. In the kit's models the jump is 1.7 fC at 0.255 V in ``ddnwpsub``. The bench therefore writes ``flare_diodes.lib`` into its run folder from the kit's ``diodes.lib`` each time it runs. Each diode whose model has a sidewall capacitance is followed by a second diode that carries that capacitance as a bottom junction (``cj``, ``m`` and ``vj`` from ``cjsw``, ``mjsw`` and ``php``, with the perimeter as its area), and every other line is the kit's. The copy is equivalent wherever ngspice is right, which ``tests/hardened_bench.test`` compares, and one test there shows the kit's own ``ddnwpsub`` still stopping at the jump. The kit's diode corners all load the same ``diodes.lib``, so the islands do not depend on the corner.
+
+A deck with islands finds its operating point by a fixed ladder of ten gmin steps, because the plain Newton iteration and the adaptive ladder accept points with the wells forward-biased. It integrates with Gear. Decks without islands keep ngspice's defaults, so the sensor figures are unchanged.
+
+Every junction
+--------------
+
+``--every`` with ``--low`` and ``--high`` in fC replaces the screen and the three weakest. Every junction hit in every state is bisected on a log scale between the two charges to 2 %, and the bench prints one line for each:
+
+.. code-block:: text
+
+   junction STATE NET/TYPE CHARGE_FC BOUND
+   junction STATE NET/TYPE failed REASON
+   lowfield STATE NET/TYPE BIAS_V
+
+``BOUND`` is ``inside``, or ``above`` or ``below`` for a charge at an end of the range. A junction whose run fails is printed as failed with its reason and the others go on. The bench prints ``qcrit_fc``, ``failed`` and ``transients`` and then exits with an error when any junction failed. ``make hardened-study`` runs the hardened circuits and their kit references this way.
+
+Families
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Output
+     - States
+     - Upset
+   * - ``sensor``
+     - ``FLAG``
+     - flag clear (threshold), flag set (kept)
+     - held 5 ns after the hit
+   * - ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``hardened_inverter``
+     - ``Y``
+     - ``input_low``, ``input_high``
+     - crosses half the supply
+   * - ``sg13g2_buf_1``
+     - ``X``
+     - ``input_low``, ``input_high``
+     - crosses half the supply
+   * - ``hardened_majority``, ``kit_majority``
+     - ``Y``
+     - ``inputs_000`` to ``inputs_111``, the levels of ``A``, ``B`` and ``C``
+     - crosses half the supply
+   * - ``sg13g2_dfrbp_1``
+     - ``Q``
+     - ``stored_0``, ``stored_1``, loaded by a rising ``CLK`` that stays high
+     - held 5 ns after the hit
+   * - ``sg13g2_dlhr_1``
+     - ``Q``
+     - ``stored_0``, ``stored_1``, loaded with ``GATE`` high and then closed
+     - held 5 ns after the hit
+   * - ``hardened_loop``
+     - ``Q``
+     - ``stored_0``, ``stored_1``, set by an initial condition on ``Q`` and ``QB``
+     - held 5 ns after the hit
+
+``kit_majority`` is the majority of two ``sg13g2_nand2_1`` and one ``sg13g2_o21ai_1``, which the study flattens from the kit's transistor netlist into its own run folder.
 
 Options and figures
 -------------------
@@ -66,6 +147,10 @@ Options and figures
      - the three junctions that mismatch samples bisect
    * - ``--only``
      - the junctions to hit, for a kit reference cell
+   * - ``--islands``
+     - the isolated wells, ``NET:KIND:W:L`` separated by commas
+   * - ``--every``, ``--low``, ``--high``
+     - bisect every junction between the two charges in fC
 
 .. list-table::
    :header-rows: 1
@@ -90,4 +175,4 @@ Options and figures
 Failures
 --------
 
-The bench exits with an error, and signoff counts every figure of that run as missing, when the netlist or the subcircuit is missing or holds a line it cannot read, when an option or the environment is wrong, when ngspice fails or a measure is missing, and when a transient needs more than 20,000 accepted time points, which ngspice's ``stop after`` bounds. Each run writes its deck and log under ``$SIGNOFF_DIR/injection``.
+The bench exits with an error, and signoff counts every figure of that run as missing, when the netlist or the subcircuit is missing or holds a line it cannot read, when an option or the environment is wrong, when ngspice fails or a measure is missing, and when a transient needs more than 20,000 accepted time points, which ngspice's ``stop after`` bounds, or more than 5,000 rejected steps, which ngspice cannot stop on and the bench counts from ``rusage`` after the run. Each run writes its deck and log under ``$SIGNOFF_DIR/injection``.

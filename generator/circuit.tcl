@@ -13,11 +13,37 @@ namespace eval flare::circuit {
         }
     }
     variable models {n sg13_lv_nmos p sg13_lv_pmos}
+
+    # one unit of drive in nm, the devices of sg13g2_inv_1
+    variable unit {n 740 p 1120}
+
+    # hardened gates by circuit: pull-down expression, output and port order
+    variable hardened_circuits {
+        inverter {
+            stages {{"" A Y}}
+            ports {{A input} {Y output} {VDD inout} {VSS inout}}
+        }
+        majority {
+            stages {{"" {A&B | B&C | A&C} Y}}
+            ports {{A input} {B input} {C input} {Y output} {VDD inout} {VSS inout}}
+        }
+        loop {
+            stages {{s1 Q QB} {s2 QB Q}}
+            ports {{Q output} {QB output} {VDD inout} {VSS inout}}
+        }
+    }
+
+    # island estimate in nm before any layout: the row template's island height,
+    # NWell enclosure of p Activ (NW.c), the models' drain length, and the ring
+    # that the kit's isolbox model adds to the inner p-well on each axis
+    variable island {height 1200 enclosure 310 diffusion 340 ring 2100}
 }
 
-proc flare::circuit::device {name type drain gate source width length} {
+proc flare::circuit::device {name type drain gate source width length {body {}}} {
     variable models
-    set body [expr {$type eq "n" ? "VSS" : "VDD"}]
+    if {$body eq ""} {
+        set body [expr {$type eq "n" ? "VSS" : "VDD"}]
+    }
     dict create name $name model [dict get $models $type] \
         d $drain g $gate s $source b $body \
         w [flare::params::microns $width] l [flare::params::microns $length]
@@ -107,4 +133,263 @@ proc flare::circuit::sensor {params} {
     dict create cell [dict get $params cell] \
         ports {{TEST input} {CLR_N input} {FLAG output} {VDD inout} {VSS inout}} \
         devices $devices
+}
+
+# pull-down expressions
+
+proc flare::circuit::fail_expression {expression reason} {
+    return -code error -errorcode {FLARE CIRCUIT} "circuit: pull-down expression \"$expression\": $reason"
+}
+
+proc flare::circuit::tokens {expression} {
+    set tokens {}
+    set rest $expression
+    while {[set rest [string trimleft $rest]] ne ""} {
+        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest name]} {
+            lappend tokens [list name $name]
+            set rest [string range $rest [string length $name] end]
+        } elseif {[string index $rest 0] in {& | ( )}} {
+            lappend tokens [list [string index $rest 0]]
+            set rest [string range $rest 1 end]
+        } else {
+            fail_expression $expression "\"[string index $rest 0]\" is not series-parallel (only &, |, parentheses and input names)"
+        }
+    }
+    return $tokens
+}
+
+# Parses an expression of & and | over inputs into a tree of {and ...},
+# {or ...} and {input NAME}. Negation has no place in one pull-down network.
+proc flare::circuit::parse {expression inputs} {
+    set tokens [tokens $expression]
+    if {![llength $tokens]} {
+        fail_expression $expression "names no input"
+    }
+    set position 0
+    set tree [parse_sum $expression $tokens position]
+    if {$position < [llength $tokens]} {
+        fail_expression $expression "unexpected \"[lindex $tokens $position end]\""
+    }
+    foreach name [tree_inputs $tree] {
+        if {$name ni $inputs} {
+            fail_expression $expression "$name is not an input ([join $inputs {, }])"
+        }
+    }
+    return $tree
+}
+
+proc flare::circuit::parse_sum {expression tokens positionVar} {
+    upvar 1 $positionVar position
+    set terms [list [parse_product $expression $tokens position]]
+    while {[lindex $tokens $position 0] eq "|"} {
+        incr position
+        lappend terms [parse_product $expression $tokens position]
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    return [list or {*}$terms]
+}
+
+proc flare::circuit::parse_product {expression tokens positionVar} {
+    upvar 1 $positionVar position
+    set factors [list [parse_factor $expression $tokens position]]
+    while {[lindex $tokens $position 0] eq "&"} {
+        incr position
+        lappend factors [parse_factor $expression $tokens position]
+    }
+    if {[llength $factors] == 1} {
+        return [lindex $factors 0]
+    }
+    return [list and {*}$factors]
+}
+
+proc flare::circuit::parse_factor {expression tokens positionVar} {
+    upvar 1 $positionVar position
+    set token [lindex $tokens $position]
+    incr position
+    switch -- [lindex $token 0] {
+        name {
+            return [list input [lindex $token 1]]
+        }
+        ( {
+            set tree [parse_sum $expression $tokens position]
+            if {[lindex $tokens $position 0] ne ")"} {
+                fail_expression $expression "unbalanced parentheses"
+            }
+            incr position
+            return $tree
+        }
+        "" {
+            fail_expression $expression "ends where an input name should follow"
+        }
+        default {
+            fail_expression $expression "\"[lindex $token 0]\" where an input name should follow"
+        }
+    }
+}
+
+proc flare::circuit::tree_inputs {tree} {
+    if {[lindex $tree 0] eq "input"} {
+        return [list [lindex $tree 1]]
+    }
+    set names {}
+    foreach part [lrange $tree 1 end] {
+        lappend names {*}[tree_inputs $part]
+    }
+    return $names
+}
+
+# Edges {gate drain source} of a network between its drain and source
+# sides. An n network puts an and in series, a p network is the dual.
+proc flare::circuit::edges {tree type drain source stem countVar} {
+    upvar 1 $countVar count
+    set operator [lindex $tree 0]
+    if {$operator eq "input"} {
+        return [list [list [lindex $tree 1] $drain $source]]
+    }
+    set parts [lrange $tree 1 end]
+    set result {}
+    if {($operator eq "and") == ($type eq "n")} {
+        set from $drain
+        set last [expr {[llength $parts] - 1}]
+        foreach part $parts index [lsearch -all $parts *] {
+            set to [expr {$index == $last ? $source : "$stem[incr count]"}]
+            lappend result {*}[edges $part $type $from $to $stem count]
+            set from $to
+        }
+    } else {
+        foreach part $parts {
+            lappend result {*}[edges $part $type $drain $source $stem count]
+        }
+    }
+    return $result
+}
+
+# hardening transform
+
+# Hardened gate of a pull-down expression in the bulk or triple-well
+# variant (architecture, Isolated-well hardening). Sizes in nm: rail and
+# isolated are factors of one unit, the shunts and P4 are given. Returns
+# the devices and the isolated wells, each with its estimated size.
+proc flare::circuit::harden {expression inputs output variant sizes {prefix {}}} {
+    variable unit
+    if {$variant ni {bulk triple}} {
+        return -code error -errorcode {FLARE CIRCUIT} "circuit: variant $variant is neither bulk nor triple"
+    }
+    set tree [parse $expression $inputs]
+    set net [expr {$prefix eq "" ? "" : "${prefix}_"}]
+    set kp ${net}kp
+    set kn ${net}kn
+    set rail [dict get $sizes rail]
+    set isolated [dict get $sizes isolated]
+    set minimum 130
+
+    # rail devices, whose drains see the field
+    set p1 [network $tree p P1 $prefix $kp VDD VDD [expr {$rail * [dict get $unit p]}] $minimum]
+    set n1 [network $tree n N1 $prefix $kn VSS VSS [expr {$rail * [dict get $unit n]}] $minimum]
+
+    # isolated pull-up and its shunt in the kp island
+    set p2 [network $tree p P2 $prefix $output $kp $kp [expr {$isolated * [dict get $unit p]}] $minimum]
+    set shunt_p [device M[name $prefix PS] p $output VSS $kp [dict get $sizes shunt_w] [dict get $sizes shunt_l] $kp]
+    set devices [concat $p1 $p2 [list $shunt_p] $n1]
+    set islands [list [island $kp nwell [concat $p2 [list $shunt_p]]]]
+
+    if {$variant eq "bulk"} {
+        # P4 passes the low from kn in its own well, driven by a plain gate
+        set inb ${net}inb
+        set pass [device M[name $prefix P4] p $kn $inb $output [dict get $sizes pass_w] $minimum $inb]
+        set p5 [network $tree p P5 $prefix $inb VDD VDD [dict get $unit p] $minimum]
+        set n5 [network $tree n N5 $prefix $inb VSS VSS [dict get $unit n] $minimum]
+        lappend devices $pass {*}$p5 {*}$n5
+        lappend islands [island $inb nwell [list $pass]]
+    } else {
+        # isolated pull-down and its shunt in a p-well over nBuLay
+        set n2 [network $tree n N2 $prefix $output $kn $kn [expr {$isolated * [dict get $unit n]}] $minimum]
+        set shunt_n [device M[name $prefix NS] n $output VDD $kn [dict get $sizes n_shunt_w] [dict get $sizes n_shunt_l] $kn]
+        lappend devices {*}$n2 $shunt_n
+        lappend islands [island $kn pwell [concat $n2 [list $shunt_n]]]
+    }
+    dict create devices $devices islands $islands
+}
+
+# device name of a role in a stage: P1, or S1_P1 in stage s1
+proc flare::circuit::name {prefix role} {
+    if {$prefix eq ""} {
+        return $role
+    }
+    return "[string toupper $prefix]_$role"
+}
+
+# one network of a role, its devices numbered and its inner nets named by role
+proc flare::circuit::network {tree type role prefix drain source body width length} {
+    set net [expr {$prefix eq "" ? "" : "${prefix}_"}]
+    set count 0
+    set devices {}
+    set index 0
+    foreach edge [edges $tree $type $drain $source "${net}[string tolower $role]_" count] {
+        lassign $edge gate from to
+        lappend devices [device M[name $prefix $role]_[incr index] $type $from $gate $to $width $length $body]
+    }
+    return $devices
+}
+
+# Size of an isolated well before layout: devices side by side in the
+# row template's island, each folded to the Activ height the enclosure
+# leaves, and the isolbox ring around a p-well.
+proc flare::circuit::island {net kind devices} {
+    variable island
+    set height [dict get $island height]
+    set enclosure [dict get $island enclosure]
+    set diffusion [dict get $island diffusion]
+    set activ [expr {$height - 2 * $enclosure}]
+    set width [expr {2 * $enclosure}]
+    set names {}
+    foreach device $devices {
+        set w [nanometres [dict get $device w]]
+        set l [nanometres [dict get $device l]]
+        set fingers [expr {($w + $activ - 1) / $activ}]
+        incr width [expr {$fingers * ($l + $diffusion) + $diffusion}]
+        lappend names [dict get $device name]
+    }
+    if {$kind eq "pwell"} {
+        incr width [dict get $island ring]
+        incr height [dict get $island ring]
+    }
+    dict create net $net kind $kind devices $names width $width length $height
+}
+
+proc flare::circuit::nanometres {microns} {
+    expr {int(round($microns * 1000))}
+}
+
+proc flare::circuit::hardened_bulk {params} {
+    hardened $params bulk
+}
+
+proc flare::circuit::hardened_triple {params} {
+    hardened $params triple
+}
+
+proc flare::circuit::hardened {params variant} {
+    variable hardened_circuits
+    set circuit [dict get $params circuit]
+    set sizes [dict filter $params key rail isolated shunt_w shunt_l pass_w n_shunt_w n_shunt_l]
+    set inputs {}
+    foreach port [dict get $hardened_circuits $circuit ports] {
+        if {[lindex $port 0] ni {VDD VSS}} {
+            lappend inputs [lindex $port 0]
+        }
+    }
+    set devices {}
+    set islands {}
+    foreach stage [dict get $hardened_circuits $circuit stages] {
+        lassign $stage prefix expression output
+        set gate [harden $expression $inputs $output $variant $sizes $prefix]
+        lappend devices {*}[dict get $gate devices]
+        lappend islands {*}[dict get $gate islands]
+    }
+    dict create cell [dict get $params cell] \
+        ports [dict get $hardened_circuits $circuit ports] \
+        devices $devices islands $islands
 }

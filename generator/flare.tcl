@@ -9,7 +9,7 @@ foreach family [lsort [glob -directory [file join $flare_root generator cells] *
 }
 
 namespace eval flare {
-    variable views {xschem lef verilog mag gds netlist}
+    variable views {xschem lef verilog mag gds netlist simulation}
 
     # the Liberty table entry that the Verilog delays take: second input
     # slew and second load, and the first slew for the constraints
@@ -274,14 +274,20 @@ proc flare::generate {root params_file scratch {library {}} {library_file {}}} {
     }
 
     flare::schematic::write $circuit [file join $scratch xschem]
-    write_file [file join $scratch verilog $cell.v] [verilog $circuit $library $library_file]
-
     set ports {}
     foreach port [dict get $circuit ports] {
         lappend ports [lindex $port 0]
     }
     flare::schematic::netlist [file join $scratch xschem $cell.sch] \
         [file join $scratch netlist $cell.spice] [llength [dict get $circuit devices]] $ports
+    flare::schematic::netlist [file join $scratch xschem $cell.sch] \
+        [file join $scratch simulation $cell.spice] [llength [dict get $circuit devices]] $ports simulation
+
+    # a family without a drawing is settled on its schematic first
+    if {[info commands ::flare::cells::[dict get $params family]::draw] eq ""} {
+        return $cell
+    }
+    write_file [file join $scratch verilog $cell.v] [verilog $circuit $library $library_file]
 
     set work [file join $scratch magic]
     file mkdir $work

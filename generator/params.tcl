@@ -13,6 +13,29 @@ namespace eval flare::params {
             set_w     width
             latch     latch
         }
+        hardened_bulk {
+            cell      cell
+            family    family
+            kit       kit
+            circuit   circuit
+            rail      factor
+            isolated  factor
+            shunt_w   wide
+            shunt_l   length
+            pass_w    wide
+        }
+        hardened_triple {
+            cell      cell
+            family    family
+            kit       kit
+            circuit   circuit
+            rail      factor
+            isolated  factor
+            shunt_w   wide
+            shunt_l   length
+            n_shunt_w wide
+            n_shunt_l length
+        }
     }
 
     variable kit ihp-sg13g2
@@ -23,8 +46,13 @@ namespace eval flare::params {
     variable sizes {
         width  {150 650 {band maximum}}
         length {130 5000 {generator maximum}}
+        wide   {150 10000 {generator maximum}}
     }
     variable stage_range {2 30}
+
+    # hardened circuits, and device widths in units of sg13g2_inv_1's
+    variable circuits {inverter majority loop}
+    variable factor_range {1 4}
 }
 
 proc flare::params::fail {message} {
@@ -172,6 +200,34 @@ proc flare::params::check_stages {file key value} {
         reject $file $key $value "over the maximum of $maximum"
     }
     return $count
+}
+
+proc flare::params::check_circuit {file key value} {
+    variable circuits
+    if {$value ni $circuits} {
+        reject $file $key $value "not a hardened circuit ([join $circuits {, }])"
+    }
+    return $value
+}
+
+proc flare::params::check_factor {file key value} {
+    variable factor_range
+    lassign $factor_range minimum maximum
+    if {![regexp {^[0-9]+$} $value]} {
+        reject $file $key $value "not a decimal integer"
+    }
+    set count [decimal $value]
+    if {$count < $minimum} {
+        reject $file $key $value "under the minimum of $minimum"
+    }
+    if {$count > $maximum} {
+        reject $file $key $value "over the maximum of $maximum"
+    }
+    return $count
+}
+
+proc flare::params::check_wide {file key value} {
+    size $file $key $value wide
 }
 
 # a bias device length, or rail for restore gates tied to the rails

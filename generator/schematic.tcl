@@ -308,8 +308,13 @@ proc flare::schematic::scratchFolder {} {
 
 # Run xschem on one schematic and move its top level .subckt netlist to
 # outfile. Ports is the expected .subckt port list; when empty it is read
-# from the pins of the symbol next to the schematic, in file order.
-proc flare::schematic::netlist {schematic outfile expected {ports {}}} {
+# from the pins of the symbol next to the schematic, in file order. The
+# netlist for LVS names the kit's devices as M lines; the one for ngspice
+# calls them as the subcircuits the kit's models define.
+proc flare::schematic::netlist {schematic outfile expected {ports {}} {purpose lvs}} {
+    if {$purpose ni {lvs simulation}} {
+        failNetlist $schematic "purpose \"$purpose\" is neither lvs nor simulation"
+    }
     if {![string is integer -strict $expected] || $expected < 0} {
         failNetlist $schematic "expected device count \"$expected\" is not a whole number"
     }
@@ -354,7 +359,7 @@ proc flare::schematic::netlist {schematic outfile expected {ports {}}} {
         # its missing-symbol message is lost. The exit code is ignored: it is
         # the same for a good netlist and for one with a symbol dropped.
         set command [list xschem --rcfile $rcfile -n -s -q -x --pipe \
-            --tcl {set undo_type memory; set lvs_netlist 1} \
+            --tcl "set undo_type memory; set top_is_subckt 1; set lvs_netlist [expr {$purpose eq {lvs}}]" \
             -o $scratch -N $cell.spice [file normalize $schematic]]
         if {[catch {exec {*}$command < /dev/null >& $log} result options]} {
             set code [dict get $options -errorcode]

@@ -111,6 +111,9 @@ proc margin::assignments {job prefix} {
 # the command as a shell line from the project's root
 proc margin::command {job} {
     variable bench
+    if {[dict exists $job bench]} {
+        set bench [dict get $job bench]
+    }
     set options [lmap word [dict get $job options] {
         expr {[regexp {^[A-Za-z0-9_./:,+-]+$} $word] ? $word : "'$word'"}
     }]
@@ -127,9 +130,13 @@ proc margin::folder {job} {
 proc margin::start {job} {
     variable root
     variable bench
+    set script $bench
+    if {[dict exists $job bench]} {
+        set script [dict get $job bench]
+    }
     set folder [folder $job]
     file mkdir $folder
-    set line [list env {*}[assignments $job $root] [info nameofexecutable] $bench \
+    set line [list env {*}[assignments $job $root] [info nameofexecutable] $script \
         {*}[dict get $job options] 2> [file join $folder bench.err]]
     set here [pwd]
     cd $root

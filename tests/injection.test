@@ -352,5 +352,311 @@ test injection-9.3 "a junction known below the reference is not missed, one know
     injection::missed {} $hit $kept {string Y} 4e-15
 } -output {*missed at 4 fC: Y/p*} -match glob -result 1
 
+# every-junction options
+test injection-10.1 "good every-junction options are read" -body {
+    injection::options {--cell flare_hardened_inverter_triple --family hardened_inverter --every --low 1 --high 200}
+} -result {family hardened_inverter weakest {} string {} only {} reference {} cell flare_hardened_inverter_triple every 1 low 1 high 200}
+
+test injection-10.2 "--every without --high fails" -body {
+    failure {injection::options {--cell c --every --low 1}}
+} -result {1 {FLARE INJECTION} {--every needs --low and --high in fC}}
+
+test injection-10.3 "--every without --low fails" -body {
+    failure {injection::options {--cell c --high 200 --every}}
+} -result {1 {FLARE INJECTION} {--every needs --low and --high in fC}}
+
+test injection-10.4 "a low equal to the high fails" -body {
+    failure {injection::options {--cell c --every --low 2 --high 2}}
+} -result {1 {FLARE INJECTION} {--low must be below --high}}
+
+test injection-10.5 "a low just under the high is taken" -body {
+    dict get [injection::options {--cell c --every --low 1.99 --high 2}] low
+} -result 1.99
+
+test injection-10.6 "a low above the high fails" -body {
+    failure {injection::options {--cell c --every --low 300 --high 200}}
+} -result {1 {FLARE INJECTION} {--low must be below --high}}
+
+test injection-10.7 "a low of nan and a high of 0 fail" -body {
+    list [failure {injection::options {--cell c --every --low nan --high 200}}] \
+        [failure {injection::options {--cell c --every --low 1 --high 0}}]
+} -result {{1 {FLARE INJECTION} {--low needs a charge in fC above 0}} {1 {FLARE INJECTION} {--high needs a charge in fC above 0}}}
+
+test injection-10.8 "--low without --every fails" -body {
+    failure {injection::options {--cell c --reference 4 --low 1}}
+} -result {1 {FLARE INJECTION} {--low needs --every}}
+
+test injection-10.9 "--every with --reference fails" -body {
+    failure {injection::options {--cell c --every --low 1 --high 200 --reference 4}}
+} -result {1 {FLARE INJECTION} {--every searches from --low to --high and takes no --reference}}
+
+test injection-10.10 "--islands without a value fails" -body {
+    failure {injection::options {--cell c --reference 4 --islands}}
+} -result {1 {FLARE INJECTION} {option --islands has no value}}
+
+# islands
+test injection-11.1 "good islands are read, a pwell just over 2.1 um included" -body {
+    injection::read_islands kp:nwell:4:3,kn:pwell:2.11:5
+} -result {{net kp kind nwell width 4 length 3} {net kn kind pwell width 2.11 length 5}}
+
+test injection-11.2 "a pwell of 2.1 um fails" -body {
+    failure {injection::read_islands kn:pwell:5:2.1}
+} -result {1 {FLARE INJECTION} {--islands entry 'kn:pwell:5:2.1': an isolbox needs a width and a length above 2.1 um}}
+
+test injection-11.3 "a pwell of 5.7 um width and length together fails, one just above passes" -body {
+    list [lindex [failure {injection::read_islands kn:pwell:2.85:2.85}] 2] \
+        [dict get [lindex [injection::read_islands kn:pwell:2.86:2.85] 0] width]
+} -result {{--islands entry 'kn:pwell:2.85:2.85': an isolbox needs a width and a length above 5.7 um together} 2.86}
+
+test injection-11.4 "an nwell island may be smaller than an isolbox" -body {
+    dict get [lindex [injection::read_islands kp:nwell:1:0.5] 0] length
+} -result 0.5
+
+test injection-11.5 "entries of three and of five fields fail" -body {
+    list [failure {injection::read_islands kp:nwell:4}] [failure {injection::read_islands kp:nwell:4:3:1}]
+} -result {{1 {FLARE INJECTION} {--islands entry 'kp:nwell:4' is not NET:KIND:W:L}} {1 {FLARE INJECTION} {--islands entry 'kp:nwell:4:3:1' is not NET:KIND:W:L}}}
+
+test injection-11.6 "an entry without a net, an empty entry and a space fail" -body {
+    list [lindex [failure {injection::read_islands :nwell:4:3}] 2] \
+        [lindex [failure {injection::read_islands kp:nwell:4:3,}] 2] \
+        [lindex [failure {injection::read_islands {kp:nwell:4: 3}}] 2]
+} -result {{--islands entry ':nwell:4:3' is not NET:KIND:W:L} {--islands entry '' is not NET:KIND:W:L} {--islands entry 'kp:nwell:4: 3' is not NET:KIND:W:L}}
+
+test injection-11.7 "an unknown kind fails" -body {
+    failure {injection::read_islands kp:deepwell:4:3}
+} -result {1 {FLARE INJECTION} {--islands entry 'kp:deepwell:4:3' has the unknown kind 'deepwell' (nwell or pwell)}}
+
+test injection-11.8 "sizes of 0, nan and in words fail" -body {
+    lmap entry {kp:nwell:0:3 kp:nwell:4:nan kp:nwell:four:3} {
+        lindex [failure {injection::read_islands $entry}] 2
+    }
+} -result {{--islands entry 'kp:nwell:0:3' needs a width and a length in um above 0} {--islands entry 'kp:nwell:4:nan' needs a width and a length in um above 0} {--islands entry 'kp:nwell:four:3' needs a width and a length in um above 0}}
+
+test injection-11.9 "a net named twice fails" -body {
+    failure {injection::read_islands kp:nwell:4:3,kp:nwell:5:3}
+} -result {1 {FLARE INJECTION} {--islands names the net kp twice}}
+
+set hardened [file join $root tests cases hardened_bench inverter.spice]
+
+proc devices {cell} {
+    dict get [injection::read_subckt $::hardened $cell] devices
+}
+
+test injection-12.1 "a net with p diffusion in two wells gives a junction in each" -body {
+    names [injection::junctions [devices flare_hardened_inverter_bulk]]
+} -result {Y/p@inb Y/p@kp inb/n inb/p kn/n kn/p kp/p}
+
+test injection-12.2 "a junction in a second well is hit towards that well" -body {
+    injection::find [injection::junctions [devices flare_hardened_inverter_bulk]] Y/p@inb
+} -result {name Y/p@inb net Y type p body inb}
+
+test injection-13.1 "islands on the bodies of their own device type pass" -body {
+    injection::check_islands [injection::read_islands kp:nwell:4:3,inb:nwell:3:3] [devices flare_hardened_inverter_bulk]
+} -result {}
+
+test injection-13.2 "an island on a net that is no body fails" -body {
+    failure {injection::check_islands [injection::read_islands Y:nwell:4:3] [devices flare_hardened_inverter_bulk]}
+} -result {1 {FLARE INJECTION} {island on Y: no device has Y as its body}}
+
+test injection-13.3 "an nwell island under n devices fails" -body {
+    failure {injection::check_islands [injection::read_islands kn:nwell:4:3] [devices flare_hardened_inverter_triple]}
+} -result {1 {FLARE INJECTION} {island on kn is a nwell, but only n devices have kn as their body}}
+
+test injection-13.4 "an nwell island is n over VSS and a pwell island p under VDD" -body {
+    lmap island [injection::read_islands kp:nwell:4:3,kn:pwell:5:4] {injection::island_junction $island}
+} -result {{name kp/well net kp type n body VSS} {name kn/well net kn type p body VDD}}
+
+test injection-13.5 "islands are the split ddnwpsub and isolbox" -body {
+    set index 0
+    lmap island [injection::read_islands kp:nwell:4:3,kn:pwell:5.5:4] {
+        injection::island_line [incr index] $island xdut.[dict get $island net]
+    }
+} -result {{xisland1 xdut.kp VSS flare_ddnwpsub w=4u l=3u} {xisland2 xdut.kn VDD VSS flare_isolbox w=5.5u l=4u}}
+
+# the kit's diodes
+test injection-14.1 "the kit's ddnwpsub and isolbox take the pins and sizes the bench gives" -body {
+    injection::check_diodes
+} -result {}
+
+proc nokit {text} {
+    set saved $::env(PDK_ROOT)
+    set folder [file join $::scratch nokit ihp-sg13g2 libs.tech ngspice models]
+    file mkdir $folder
+    set channel [open [file join $folder diodes.lib] w]
+    puts $channel [join $text \n]
+    close $channel
+    set ::env(PDK_ROOT) [file join $::scratch nokit]
+    try {
+        return [failure injection::check_diodes]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+        file delete -force [file join $::scratch nokit]
+    }
+}
+
+test injection-14.2 "an isolbox with other pins fails" -body {
+    nokit {".subckt ddnwpsub NWell bn" ".params" "+l=3u" "+w=3u" ".ends ddnwpsub" ".subckt isolbox NWell isosub bn" ".params" "+l=3u" "+w=3u" ".ends isolbox"}
+} -match glob -result {1 {FLARE INJECTION} {*isolbox has the pins NWell isosub bn, the bench connects isosub NWell bn}}
+
+test injection-14.3 "a ddnwpsub without a length fails" -body {
+    nokit {".subckt ddnwpsub NWell bn" ".params" "+w=3u" ".ends ddnwpsub" ".subckt isolbox isosub NWell bn" ".params" "+l=3u" "+w=3u" ".ends isolbox"}
+} -match glob -result {1 {FLARE INJECTION} {*ddnwpsub takes no parameter l}}
+
+test injection-14.4 "a kit without diodes fails" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $scratch nokit]
+    try {
+        failure injection::check_diodes
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -match glob -result {1 {FLARE INJECTION} {*cannot read the kit's diodes}}
+
+# counted steps
+proc counted {rejected} {
+    output "points = 5.0800000000e+02" "finish = 1.0000000000e-08" \
+        "before              =  -2.181921e-03" "after               =  -5.006176e-01" \
+        "Accepted timepoints = 508" "Rejected timepoints = $rejected" "Transient iterations = 1100"
+}
+
+test injection-15.1 "a transient that rejected as many steps as the limit passes" -body {
+    injection::read_measures hand.sp [counted $injection::rejected_limit] 10e-9 $measures 0 1
+} -result {before -2.181921e-03 after -5.006176e-01}
+
+test injection-15.2 "a transient that rejected one step more fails as a crawl" -body {
+    failure {injection::read_measures hand.sp [counted [expr {$injection::rejected_limit + 1}]] 10e-9 $measures 0 1}
+} -match glob -result {1 {FLARE INJECTION} {*crawled: the transient rejected more than 5000 steps}}
+
+test injection-15.3 "a counted transient without its count fails" -body {
+    set text [output "points = 5.0800000000e+02" "finish = 1.0000000000e-08" \
+        "before              =  -2.181921e-03" "after               =  -5.006176e-01"]
+    failure {injection::read_measures hand.sp $text 10e-9 $measures 0 1}
+} -match glob -result {1 {FLARE INJECTION} {*ngspice gave no count of rejected steps}}
+
+test injection-15.4 "a garbled count fails" -body {
+    failure {injection::read_measures hand.sp [counted many] 10e-9 $measures 0 1}
+} -match glob -result {1 {FLARE INJECTION} {*garbled count of rejected steps: many}}
+
+test injection-15.5 "a time step too small is named as the reason" -body {
+    set text [output {doAnalyses: TRAN:  Timestep too small; time = 5.12862e-09, timestep = 2.5125e-23: trouble with node "xdut.kp"} \
+        "tran simulation(s) aborted" "Error: measure  after  find(AT) : out of interval"]
+    failure {injection::read_measures hand.sp $text 10e-9 $measures 1 1}
+} -result {1 {FLARE INJECTION} {deck hand.sp: ngspice failed: timestep too small at 5.12862e-09 s, trouble with node "xdut.kp"}}
+
+test injection-15.6 "a time step too small at the start is named as the reason" -body {
+    set text [output {doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vsupply#branch"} \
+        "Error: indexing a scalar (time)"]
+    failure {injection::read_measures hand.sp $text 10e-9 $measures 1 1}
+} -result {1 {FLARE INJECTION} {deck hand.sp: ngspice failed: timestep too small at the initial time point, trouble with node "vsupply#branch"}}
+
+# every junction
+test injection-16.1 "the least charge is found in both orders" -body {
+    set first {charge 3e-15 bound inside target a}
+    set second {charge 2e-15 bound inside target b}
+    list [dict get [injection::least [list $first $second]] target] \
+        [dict get [injection::least [list $second $first]] target]
+} -result {b b}
+
+test injection-16.2 "no charges to take the least of fails" -body {
+    failure {injection::least {}}
+} -result {1 {FLARE INJECTION} {no charges to take the least of}}
+
+proc every_targets {names {holds 1}} {
+    lmap name $names {
+        dict create name $name state input_low junction [dict create name $name net [lindex [split $name /] 0]] holds $holds
+    }
+}
+
+# Bisections answer from a table of thresholds; bad/n fails as a crawled run would.
+proc every_with {thresholds targets} {
+    rename injection::upset_at saved_upset_at
+    proc injection::upset_at {setup shape target charge} [format {
+        set name [dict get $target junction name]
+        if {$name eq "bad/n"} {
+            injection::fail "deck run0001.sp: crawled: the transient needed more than 20000 points"
+        }
+        expr {$charge >= [dict get {%s} $name]}
+    } $thresholds]
+    set injection::transients 0
+    try {
+        return [failure {injection::every {} $targets 1e-15 10e-15}]
+    } finally {
+        rename injection::upset_at {}
+        rename saved_upset_at injection::upset_at
+    }
+}
+
+test injection-17.1 "every junction gets a line and the least is the figure, in both orders" -body {
+    set thresholds {a/n 3e-15 b/p 5e-15}
+    list [every_with $thresholds [every_targets {a/n b/p}]] [every_with $thresholds [every_targets {b/p a/n}]]
+} -match glob -output {junction input_low a/n 3.0* inside
+junction input_low b/p 5.0* inside
+qcrit_fc = 3.0*
+failed = 0
+transients = 0
+junction input_low b/p 5.0* inside
+junction input_low a/n 3.0* inside
+qcrit_fc = 3.0*
+failed = 0
+transients = 0
+} -result {{0 {} {}} {0 {} {}}}
+
+test injection-17.2 "a failed junction is marked, the others go on and the bench fails at the end" -body {
+    every_with {a/n 3e-15} [every_targets {bad/n a/n}]
+} -match glob -output {junction input_low bad/n failed deck run0001.sp: crawled: the transient needed more than 20000 points
+junction input_low a/n 3.0* inside
+qcrit_fc = 3.0*
+failed = 1
+transients = 0
+} -result {1 {FLARE INJECTION} {1 of 2 junctions failed}}
+
+test injection-17.3 "a junction of a state that does not hold fails without a run" -body {
+    every_with {a/n 3e-15} [every_targets {a/n} 0]
+} -output {junction input_low a/n failed the output leaves its level without a hit
+failed = 1
+transients = 0
+} -result {1 {FLARE INJECTION} {1 of 1 junctions failed}}
+
+test injection-17.4 "junctions that upset above the range are bounds" -body {
+    every_with {a/n 20e-15} [every_targets {a/n}]
+} -output {junction input_low a/n 10 above
+note: no junction upsets the cell at 10 fC
+qcrit_fc = 10
+failed = 0
+transients = 0
+} -result {0 {} {}}
+
+test injection-17.5 "every mode without a reverse-biased junction fails" -body {
+    failure {injection::every {} {} 1e-15 10e-15}
+} -result {1 {FLARE INJECTION} {no junction is reverse-biased in a threshold state}}
+
+# The lone node of test 7.2 stands in for a cell: a run cut at 10 points
+# is a failed junction, never an upset or a pass.
+test injection-17.6 "a run that meets the point bound fails its junction" -setup {
+    set folder [run_folder bound]
+    set saved $injection::point_limit
+    set injection::point_limit 10
+    rename injection::run saved_run
+    proc injection::run {setup state measures {hit {}}} {
+        lassign $hit junction charge shape
+        set deck [list "vhigh top 0 1.2" "rpull top a 100k" "cnode a 0 10f" \
+            [injection::hit_line $junction a 0 $charge $shape 1e-9]]
+        injection::simulate [dict get $setup folder] bound $deck 10e-9 \
+            {{before "find v(a) at=0.5e-9"} {after "find v(a) at=9e-9"}}
+    }
+} -body {
+    set injection::transients 0
+    set targets [list [dict create name a/n state hold junction {name a/n net a type n body 0} holds 1]]
+    failure {injection::every [dict create folder $folder] $targets 1e-15 10e-15}
+} -cleanup {
+    rename injection::run {}
+    rename saved_run injection::run
+    set injection::point_limit $saved
+    file delete -force $folder
+} -match glob -output {junction hold a/n failed deck *bound.sp: crawled: the transient needed more than 10 points
+failed = 1
+transients = 1
+} -result {1 {FLARE INJECTION} {1 of 1 junctions failed}}
+
 file delete -force $scratch
 cleanupTests

@@ -283,7 +283,7 @@ test params-6.3 {the kit nokit is rejected} -body {
 
 test params-6.4 {an unknown family is rejected} -body {
     flare::params::read [variant family detector]
-} -returnCodes error -result [rejection family detector "not a known family (sensor)"]
+} -returnCodes error -result [rejection family detector "not a known family (sensor, hardened_bulk, hardened_triple)"]
 
 test params-6.5 {an unknown latch preset is rejected} -body {
     flare::params::read [variant latch fast]
@@ -305,6 +305,69 @@ foreach nm {{} -150 1.5 0x10 nan} {
         flare::params::microns $nm
     } -returnCodes error -result "microns: '$nm' is not a whole number of nanometres"
 }
+
+# hardened study circuits
+set hardened_case [file join $scratch flare_hardened_good.tcl]
+
+proc hardened {key value} {
+    set channel [open [file join $::root params hardened flare_hardened_inverter_bulk.tcl] r]
+    set entries [read $channel]
+    close $channel
+    dict set entries cell flare_hardened_good
+    if {$value eq "-"} {
+        set entries [dict remove $entries $key]
+    } else {
+        dict set entries $key $value
+    }
+    makeFile [entry_lines $entries] flare_hardened_good.tcl
+}
+
+proc hardened_rejection {key value reason} {
+    return "$::hardened_case: key $key: value '$value': $reason"
+}
+
+test params-8.1 {the bulk study inverter is read with sizes in nm} -body {
+    flare::params::read [file join $root params hardened flare_hardened_inverter_bulk.tcl]
+} -result {cell flare_hardened_inverter_bulk family hardened_bulk kit ihp-sg13g2 circuit inverter rail 2 isolated 2 shunt_w 1120 shunt_l 130 pass_w 2240}
+
+test params-8.2 {the triple-well study majority is read} -body {
+    flare::params::read [file join $root params hardened flare_hardened_majority_triple.tcl]
+} -result {cell flare_hardened_majority_triple family hardened_triple kit ihp-sg13g2 circuit majority rail 2 isolated 2 shunt_w 1120 shunt_l 130 n_shunt_w 740 n_shunt_l 130}
+
+foreach {value code} {1 1 4 4} {
+    test params-8.3.$value "a rail factor of $value is accepted" -body {
+        dict get [flare::params::read [hardened rail $value]] rail
+    } -result $code
+}
+
+test params-8.4 {a rail factor of 0 is under the minimum} -body {
+    flare::params::read [hardened rail 0]
+} -returnCodes error -result [hardened_rejection rail 0 "under the minimum of 1"]
+
+test params-8.5 {an isolated factor of 5 is over the maximum} -body {
+    flare::params::read [hardened isolated 5]
+} -returnCodes error -result [hardened_rejection isolated 5 "over the maximum of 4"]
+
+test params-8.6 {a fractional factor is refused} -body {
+    flare::params::read [hardened rail 2.5]
+} -returnCodes error -result [hardened_rejection rail 2.5 "not a decimal integer"]
+
+test params-8.7 {a pass device of 10 um is accepted and 10.005 um is not} -body {
+    list [dict get [flare::params::read [hardened pass_w 10.000]] pass_w] \
+        [catch {flare::params::read [hardened pass_w 10.005]} message] $message
+} -result [list 10000 1 [hardened_rejection pass_w 10.005 "over the generator maximum of 10 um"]]
+
+test params-8.8 {an unknown circuit is refused} -body {
+    flare::params::read [hardened circuit nand2]
+} -returnCodes error -result [hardened_rejection circuit nand2 "not a hardened circuit (inverter, majority, loop)"]
+
+test params-8.9 {the well shunt of the triple-well family is unknown to the bulk family} -body {
+    flare::params::read [hardened n_shunt_w 0.74]
+} -returnCodes error -result [hardened_rejection n_shunt_w 0.74 "unknown key for family hardened_bulk"]
+
+test params-8.10 {the bulk family needs its pass device} -body {
+    flare::params::read [hardened pass_w -]
+} -returnCodes error -result "$hardened_case: key pass_w: missing"
 
 cleanupTests
 file delete -force $scratch

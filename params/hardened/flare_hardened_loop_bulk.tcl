@@ -1,0 +1,9 @@
+cell      flare_hardened_loop_bulk
+family    hardened_bulk
+kit       ihp-sg13g2
+circuit   loop
+rail      2
+isolated  2
+shunt_w   1.12
+shunt_l   0.13
+pass_w    2.24

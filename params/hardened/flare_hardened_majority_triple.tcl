@@ -1,0 +1,10 @@
+cell      flare_hardened_majority_triple
+family    hardened_triple
+kit       ihp-sg13g2
+circuit   majority
+rail      2
+isolated  2
+shunt_w   1.12
+shunt_l   0.13
+n_shunt_w 0.74
+n_shunt_l 0.13
