@@ -196,4 +196,60 @@ test hardened-study-4.4 "the weakest corner decides the ratio" -body {
     dict set table cold/flare_hardened_majority_bulk junctions [list [dict create state s junction Y/n interval {25 25} status inside reason {}]]
     lindex [chosen $table] 0
 } -result {triple 1.50}
+# second simulation of one study charge
+# The study gives 134.6 fC at typ for the committed triple-well inverter,
+# on the drain of N1 (kn/n) with A low. A deck written here, apart from the
+# bench's deck writer, hits that junction 3 % under and 3 % over it.
+proc second_hit {folder charge} {
+    set netlist [file join $::root build simulation flare_hardened_inverter_triple.spice]
+    if {![file readable $netlist]} {
+        error "$netlist is missing (make views writes it)"
+    }
+    file mkdir $folder
+    injection::spiceinit $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [margin::header typ]
+    close $channel
+    set library [injection::split_library $folder]
+    set peak [expr {$charge * 1e-15 / (400e-12 - 20e-12)}]
+    set lines [list "* second simulation of the triple-well inverter hit on kn/n" \
+        ".include $header" ".include $library" ".include $netlist" \
+        ".option noopiter gminsteps=10 method=gear" \
+        "vsupply VDD 0 1.2" "vground VSS 0 0" "vinput A 0 0" \
+        "xcell A Y VDD VSS flare_hardened_inverter_triple" "cout Y 0 5f"]
+    foreach island [split [hardened::islands [flare::circuit::build [hardened::committed_params inverter triple] test]] ,] {
+        lassign [split $island :] net kind width length
+        if {$kind eq "nwell"} {
+            lappend lines "xwell_$net xcell.$net VSS flare_ddnwpsub w=${width}u l=${length}u"
+        } else {
+            lappend lines "xwell_$net xcell.$net VDD VSS flare_isolbox w=${width}u l=${length}u"
+        }
+    }
+    lappend lines "ihit xcell.kn VSS exp(0 $peak 5n 20p 5n 400p)" \
+        ".control" "tran 10p 10n" "meas tran lowest min v(y) from=5n to=10n" ".endc" ".end"
+    set deck [file join $folder hit.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec env PDK=ihp-sg13g2 ngspice -b hit.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^lowest\s*=\s*(\S+)} $output -> lowest]} {
+        error "no measure in the second simulation: [lindex [split $output \n] end]"
+    }
+    return [expr {$lowest < 0.6}]
+}
+
+test hardened-study-5.1 "the study's typ charge of the triple-well inverter is between no upset and upset" -body {
+    list [second_hit [file join $scratch under] [expr {0.97 * 134.6}]] \
+        [second_hit [file join $scratch over] [expr {1.03 * 134.6}]]
+} -cleanup {
+    file delete -force [file join $scratch under] [file join $scratch over]
+} -result {0 1}
+
 cleanupTests

@@ -12,7 +12,7 @@ odal-flare is a library of laser and charge-injection tamper sensor cells for th
 
 `FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties.
 
-Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet.
+Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet. Its hardened stage is settled on schematics first: the generator's hardening transform writes an inverter, an inverting majority and a two-stage loop in the bulk and triple-well variants from the parameter sets under `params/hardened/`, as schematics only, and `doc/hardened_stage.rst` describes them.
 
 ## Timing and power views
 
@@ -20,7 +20,7 @@ The characteriser under `characterise/` simulates each extracted cell in ngspice
 
 ## Benches
 
-The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch.
+The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall.
 
 ## Use
 
@@ -33,6 +33,7 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 | `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
 | `make spread-study` | writes `reports/threshold_spread.md`, the mismatch spread of one class over its size points |
 | `make kit-comparison` | writes `reports/kit_comparison.md` from the committed typical Liberty and the kit's |
+| `make hardened-study` | writes `reports/hardened_stage.md`, both hardened variants on their schematics against the kit, and the variant and sizes chosen for each hardened cell |
 
 Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/`, the Liberty in `lib/` and the models in `verilog/` are generated and committed, and the sign-off compares them with the ones just built.
 
