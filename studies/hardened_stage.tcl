@@ -378,8 +378,10 @@ proc hardened::main {} {
     }
     set margin::workers $hardened::workers
 
-    # every junction of every circuit, the sweep and the kit
+    # every junction of every circuit, the sweep and the kit, after the
+    # island hand check, which needs the netlists that first_jobs writes
     lassign [first_jobs] points jobs
+    set check [island_check]
     set results [margin::run_all $jobs]
     set table [collect {} $jobs $results $points]
 
@@ -417,9 +419,6 @@ proc hardened::main {} {
     }
     set points [dict merge $points $second]
     lappend jobs {*}$more
-
-    # island hand check
-    set check [island_check]
 
     set total [write_report $jobs $table $points $chosen $check]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -496,18 +495,17 @@ proc hardened::island_check {} {
     file mkdir $folder
     set circuit [flare::circuit::build [committed_params inverter triple] study]
     set well [lsearch -inline [split [islands $circuit] ,] *:pwell:*]
+    # the report shows the command from the root, the run takes whole paths
+    # because ngspice reads the decks from its own folder
     set line [list env SIGNOFF_HEADER=$base/typ/header.spice tclsh $check_bench \
         --netlist $base/netlists/flare_hardened_inverter_triple.spice \
         --island $well --dir $base/typ/island_check]
-    set here [pwd]
-    cd $root
-    try {
-        set status [catch {exec {*}[lreplace $line 2 2 [info nameofexecutable]] 2>@1} output]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        fail "island check failed: [lindex [split $output \n] end]"
+    set run [list env SIGNOFF_HEADER=[file join $root $base typ header.spice] \
+        [info nameofexecutable] [file join $root $check_bench] \
+        --netlist [file join $root $base netlists flare_hardened_inverter_triple.spice] \
+        --island $well --dir $folder]
+    if {[catch {exec {*}$run 2>@1} output]} {
+        fail "island check failed: [join [lrange [split $output \n] end-1 end] { }]"
     }
     set figures {}
     foreach text [split $output \n] {
