@@ -222,7 +222,7 @@ proc injection::main {arguments} {
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder
-    set netlist [simulation_netlist [dict get $environment SIGNOFF_NETLIST] [dict get $circuit devices] $folder]
+    set netlist [dict get $environment SIGNOFF_NETLIST]
     if {[llength $islands] > 0} {
         set library [list ".include [split_library $folder]"]
     }
@@ -238,9 +238,6 @@ proc injection::main {arguments} {
     set sample [expr {[dict get $environment SIGNOFF_SEED] ne ""}]
 
     note "states not used: [dict get $family unused]"
-    if {$netlist ne [dict get $environment SIGNOFF_NETLIST]} {
-        note "M devices are simulated as subcircuit calls from $netlist"
-    }
     if {[llength $islands] == 0} {
         note "well junctions: none extracted, and none added for the family [dict get $options family]"
     }

@@ -97,31 +97,6 @@ namespace eval injection {
             unused "RESET_B low (reset) and CLK held low (the slave holds the state)"
         }
 
-        sg13g2_inv_2 {
-            ports {Y A VDD VSS}
-            output Y
-            upset crossed
-            load 5e-15
-            hit 5e-9
-            settle 5e-9
-            states {
-                input_low {
-                    level 1
-                    inputs {
-                        A {0 0}
-                    }
-                }
-                input_high {
-                    level 0
-                    inputs {
-                        A {0 1}
-                    }
-                }
-            }
-            threshold {input_low input_high}
-            unused "none"
-        }
-
         sg13g2_buf_1 {
             ports {X A VDD VSS}
             output X
@@ -176,31 +151,6 @@ namespace eval injection {
             unused "RESET_B low (reset) and GATE high (transparent)"
         }
 
-        hardened_inverter {
-            ports {A Y VDD VSS}
-            output Y
-            upset crossed
-            load 5e-15
-            hit 5e-9
-            settle 5e-9
-            states {
-                input_low {
-                    level 1
-                    inputs {
-                        A {0 0}
-                    }
-                }
-                input_high {
-                    level 0
-                    inputs {
-                        A {0 1}
-                    }
-                }
-            }
-            threshold {input_low input_high}
-            unused "none"
-        }
-
         hardened_loop {
             ports {Q QB VDD VSS}
             output Q
@@ -225,6 +175,14 @@ namespace eval injection {
         }
     }
 }
+
+# sg13g2_inv_2 and the hardened inverter take the states of sg13g2_inv_1
+apply {{} {
+    variable families
+    set inverter [dict get $families sg13g2_inv_1]
+    dict set families sg13g2_inv_2 $inverter
+    dict set families hardened_inverter [dict replace $inverter ports {A Y VDD VSS}]
+} injection}
 
 # the majority gates, in every input state named by the levels of A B C
 apply {{} {

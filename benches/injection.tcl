@@ -644,35 +644,6 @@ proc injection::sidewall_model {name parameters moved shared} {
     return $lines
 }
 
-# Schematic netlists call the kit's transistors with M lines, which ngspice
-# takes only for models. The copy calls them as subcircuits.
-proc injection::simulation_netlist {file devices folder} {
-    set called 0
-    foreach device $devices {
-        if {[string match -nocase m* [dict get $device name]]} {
-            set called 1
-        }
-    }
-    if {!$called} {
-        return $file
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set lines [list "* copy of $file written by benches/charge_injection.tcl, M devices called as subcircuits"]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*[Mm]} $line]} {
-            set line X[string trimleft $line]
-        }
-        lappend lines $line
-    }
-    set copy [file join $folder netlist.spice]
-    set channel [open $copy w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $copy
-}
-
 # n diffusion is reverse-biased above its body, p diffusion below it
 proc injection::reverse_bias {junction voltages} {
     foreach net [list [dict get $junction net] [dict get $junction body]] {

@@ -68,7 +68,7 @@ proc island::environment {options} {
             fail "$name is not set"
         }
     }
-    set text [read_text [dict get $result SIGNOFF_HEADER] "the header"]
+    set text [injection::read_text [dict get $result SIGNOFF_HEADER] "the header"]
     if {![regexp -nocase -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> vdd] || ![injection::positive $vdd]} {
         fail "[dict get $result SIGNOFF_HEADER]: no .param vdd in volts"
     }
@@ -80,16 +80,6 @@ proc island::environment {options} {
     return $result
 }
 
-proc island::read_text {file what} {
-    if {![file readable $file]} {
-        fail "$file: cannot read $what"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # model cards
 
 # The .model cards of a spice file, as dicts of their parameters.
@@ -97,7 +87,7 @@ proc island::read_text {file what} {
 proc island::models {file} {
     set models {}
     set current {}
-    foreach line [split [read_text $file "the kit's diodes"] \n] {
+    foreach line [split [injection::read_text $file "the kit's diodes"] \n] {
         set line [string trim $line]
         if {[regexp -nocase {^\.model\s+(\S+)\s+d\M(.*)$} $line -> name rest]} {
             set current $name
@@ -126,7 +116,7 @@ proc island::isolbox_diodes {file width length} {
     set pws [expr {2.0 * ($width + $length) - 8 * 1.05}]
     set values [dict create mf 1 aws $aws pws $pws]
 
-    set text [read_text $file "the kit's diodes"]
+    set text [injection::read_text $file "the kit's diodes"]
     set start [string first ".subckt dpwdnw" $text]
     if {$start < 0} {
         fail "$file: no subcircuit dpwdnw"
@@ -311,9 +301,9 @@ proc island::simulate {options environment} {
     file mkdir $folder
     injection::spiceinit $folder
     set library [injection::split_library $folder]
-    set netlist [injection::simulation_netlist [dict get $environment SIGNOFF_NETLIST] [dict get $circuit devices] $folder]
+    set netlist [dict get $environment SIGNOFF_NETLIST]
 
-    # the island goes in by hand, behind the source that senses its current
+    # the deck places the island itself, behind the source that senses its current
     set setup [dict create cell $cell family $family circuit $circuit vdd [dict get $environment SIGNOFF_VDD] \
         folder $folder islands {} header [dict get $environment SIGNOFF_HEADER] netlist $netlist]
     set node [injection::node $circuit [dict get $island net]]

@@ -69,7 +69,7 @@ Islands
 
 A net that no device uses as its body, an nwell under n devices or a pwell under p devices, and a p-well whose width or length is 2.1 um or less or whose width and length add to 5.7 um or less are refused. Below these sizes the ``isolbox`` model's inner well or the perimeter of its capacitance diode turns negative.
 
-ngspice continues the depletion charge of a sidewall junction in forward bias with the coefficient of the bottom junction, so the charge jumps where the forward bias passes ``FC`` times the sidewall potential, and a transient that crosses the jump stops with a time step too small. In the kit's models the jump is 1.7 fC at 0.255 V in ``ddnwpsub``. The bench therefore writes ``flare_diodes.lib`` into its run folder from the kit's ``diodes.lib`` each time it runs. Each diode whose model has a sidewall capacitance is followed by a second diode that carries that capacitance as a bottom junction (``cj``, ``m`` and ``vj`` from ``cjsw``, ``mjsw`` and ``php``, with the perimeter as its area), and every other line is the kit's. The copy is equivalent wherever ngspice is right, which ``tests/hardened_bench.test`` compares, and one test there shows the kit's own ``ddnwpsub`` still stopping at the jump. The kit's diode corners all load the same ``diodes.lib``, so the islands do not depend on the corner.
+ngspice continues the depletion charge of a sidewall junction in forward bias with the coefficient of the bottom junction, so the charge jumps where the forward bias passes ``FC`` times the sidewall potential, and a transient that crosses the jump stops with a time step too small. The jump is ``CJSW pj (F1(VJ, M) - F1(PHP, MJSW))``, which the parameters of the kit's ``ddnwpsub`` make 1.7 fC at 0.255 V forward bias. The bench therefore writes ``flare_diodes.lib`` into its run folder from the kit's ``diodes.lib`` each time it runs. Each diode whose model has a sidewall capacitance is followed by a second diode that carries that capacitance as a bottom junction (``cj``, ``m`` and ``vj`` from ``cjsw``, ``mjsw`` and ``php``, with the perimeter as its area), and every other line is the kit's. The copy is equivalent wherever ngspice is right, which ``tests/hardened_bench.test`` compares, and one test there shows the kit's own ``ddnwpsub`` still stopping at the jump. The kit's diode corners all load the same ``diodes.lib``, so the islands do not depend on the corner.
 
 A deck with islands finds its operating point by a fixed ladder of ten gmin steps, because the plain Newton iteration and the adaptive ladder accept points with the wells forward-biased. It integrates with Gear. Decks without islands keep ngspice's defaults, so the sensor figures are unchanged.
 

@@ -178,30 +178,28 @@ proc flare::circuit::parse {expression inputs} {
     return $tree
 }
 
+# a chain of terms joined by | (a sum of products) or by & (a product of factors)
 proc flare::circuit::parse_sum {expression tokens positionVar} {
     upvar 1 $positionVar position
-    set terms [list [parse_product $expression $tokens position]]
-    while {[lindex $tokens $position 0] eq "|"} {
-        incr position
-        lappend terms [parse_product $expression $tokens position]
-    }
-    if {[llength $terms] == 1} {
-        return [lindex $terms 0]
-    }
-    return [list or {*}$terms]
+    parse_chain $expression $tokens position | or parse_product
 }
 
 proc flare::circuit::parse_product {expression tokens positionVar} {
     upvar 1 $positionVar position
-    set factors [list [parse_factor $expression $tokens position]]
-    while {[lindex $tokens $position 0] eq "&"} {
+    parse_chain $expression $tokens position & and parse_factor
+}
+
+proc flare::circuit::parse_chain {expression tokens positionVar operator name next} {
+    upvar 1 $positionVar position
+    set parts [list [$next $expression $tokens position]]
+    while {[lindex $tokens $position 0] eq $operator} {
         incr position
-        lappend factors [parse_factor $expression $tokens position]
+        lappend parts [$next $expression $tokens position]
     }
-    if {[llength $factors] == 1} {
-        return [lindex $factors 0]
+    if {[llength $parts] == 1} {
+        return [lindex $parts 0]
     }
-    return [list and {*}$factors]
+    return [list $name {*}$parts]
 }
 
 proc flare::circuit::parse_factor {expression tokens positionVar} {

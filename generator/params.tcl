@@ -185,12 +185,17 @@ proc flare::params::check_latch {file key value} {
 
 proc flare::params::check_stages {file key value} {
     variable stage_range
-    lassign $stage_range minimum maximum
+    count $file $key $value $stage_range even
+}
+
+# a whole number in a range, and even when asked
+proc flare::params::count {file key value range {parity any}} {
+    lassign $range minimum maximum
     if {![regexp {^[0-9]+$} $value]} {
         reject $file $key $value "not a decimal integer"
     }
     set count [decimal $value]
-    if {$count % 2} {
+    if {$parity eq "even" && $count % 2} {
         reject $file $key $value "odd, the count must be even"
     }
     if {$count < $minimum} {
@@ -212,18 +217,7 @@ proc flare::params::check_circuit {file key value} {
 
 proc flare::params::check_factor {file key value} {
     variable factor_range
-    lassign $factor_range minimum maximum
-    if {![regexp {^[0-9]+$} $value]} {
-        reject $file $key $value "not a decimal integer"
-    }
-    set count [decimal $value]
-    if {$count < $minimum} {
-        reject $file $key $value "under the minimum of $minimum"
-    }
-    if {$count > $maximum} {
-        reject $file $key $value "over the maximum of $maximum"
-    }
-    return $count
+    count $file $key $value $factor_range
 }
 
 proc flare::params::check_wide {file key value} {

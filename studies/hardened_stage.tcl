@@ -335,6 +335,9 @@ proc hardened::best_point {table variant} {
             set best_charge $charge
         }
     }
+    if {$best_charge < 0} {
+        fail "no sweep point of the $variant inverter has a charge"
+    }
     return $best
 }
 
@@ -513,10 +516,20 @@ proc hardened::island_check {} {
             dict set figures $figure $value
         }
     }
+    foreach figure {island_current_ua island_v_simulated island_v_computed island_apart_pct} {
+        if {![dict exists $figures $figure] || ![number [dict get $figures $figure]]} {
+            fail "island check printed no $figure"
+        }
+    }
     dict create figures $figures command [join [lrange $line 1 end]] output $output
 }
 
 # report
+
+# the command as the report shows it, with the kit named through PDK_ROOT
+proc hardened::command {job} {
+    string map [list $::env(PDK_ROOT) {$PDK_ROOT}] [margin::command $job]
+}
 
 proc hardened::commit {} {
     variable root
@@ -757,7 +770,7 @@ proc hardened::write_report {jobs table points chosen check} {
     lappend lines "| Run | Transients | Command |" "|---|---|---|"
     foreach job $jobs {
         set name [dict get $job name]
-        lappend lines "| [dict get $runs $name] | [expr {int([dict get $table $name transients])}] | `[margin::command $job]` |"
+        lappend lines "| [dict get $runs $name] | [expr {int([dict get $table $name transients])}] | `[command $job]` |"
     }
     lappend lines "" "The study ran $total transients in all." ""
     lappend lines "| Corner | Process | Supply (V) | Temperature (C) |" "|---|---|---|---|"

@@ -111,13 +111,14 @@ proc margin::assignments {job prefix} {
 # the command as a shell line from the project's root
 proc margin::command {job} {
     variable bench
+    set script $bench
     if {[dict exists $job bench]} {
-        set bench [dict get $job bench]
+        set script [dict get $job bench]
     }
     set options [lmap word [dict get $job options] {
         expr {[regexp {^[A-Za-z0-9_./:,+-]+$} $word] ? $word : "'$word'"}
     }]
-    return [join [concat [assignments $job {$PWD}] [list tclsh $bench] $options]]
+    return [join [concat [assignments $job {$PWD}] [list tclsh $script] $options]]
 }
 
 proc margin::folder {job} {

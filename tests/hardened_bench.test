@@ -93,7 +93,7 @@ proc setup {cell file family {islands {}}} {
     }
     dict create cell $cell family [family $family] circuit $circuit vdd 1.2 folder $folder \
         junctions [injection::junctions [dict get $circuit devices]] islands $islands library $library \
-        header $::header netlist [injection::simulation_netlist $file [dict get $circuit devices] $folder]
+        header $::header netlist $file
 }
 
 test hardened-2.1 "a loop state sets Q and QB by an initial condition" -body {
@@ -107,14 +107,6 @@ test hardened-2.2 "a deck with islands loads the split diodes and places the isl
     lsearch -all -inline -regexp [injection::body $setup input_low] {^(\.lib|\.include .*diodes|xisland)}
 } -result [list ".include $scratch/flare_hardened_inverter_triple/flare_diodes.lib" \
     "xisland1 xdut.kp VSS flare_ddnwpsub w=4u l=3u" "xisland2 xdut.kn VDD VSS flare_isolbox w=5u l=4u"]
-
-test hardened-2.3 "M devices are called as subcircuits in the simulated copy" -body {
-    set setup [setup flare_hardened_inverter_triple $inverter hardened_inverter]
-    set channel [open [dict get $setup netlist] r]
-    set text [read $channel]
-    close $channel
-    list [file tail [dict get $setup netlist]] [regexp -all -line {^XMM} $text] [regexp -all -line {^M} $text]
-} -result {netlist.spice 13 0}
 
 # kit majority
 test hardened-3.1 "the kit majority is flattened from two nand2 and one o21ai" -body {

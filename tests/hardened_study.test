@@ -117,6 +117,10 @@ test hardened-study-3.1 "the best point is the one whose weakest corner needs mo
     list [hardened::best_point $table bulk] [hardened::best_point $reversed bulk]
 } -result {rail_3x rail_3x}
 
+test hardened-study-3.1.1 "a variant without a swept point fails" -body {
+    hardened::best_point {inverter/bulk/committed/least 10} triple
+} -returnCodes error -result {no sweep point of the triple inverter has a charge}
+
 test hardened-study-3.2 "a point that changes a size the variant lacks is left out" -body {
     list [hardened::point_params inverter triple pass_wide] \
         [dict get [hardened::point_params inverter bulk pass_wide] pass_w] \
@@ -126,6 +130,17 @@ test hardened-study-3.2 "a point that changes a size the variant lacks is left o
 test hardened-study-3.3 "the islands go to the bench in microns" -body {
     hardened::islands [flare::circuit::build [hardened::committed_params inverter triple] study]
 } -result {kp:nwell:4.12:1.2,kn:pwell:5.75:3.3}
+
+# commands in the report
+test hardened-study-3.5 "a levels run does not rename the bench of the charge runs after it" -body {
+    set netlist [hardened::reference_netlist sg13g2_inv_1]
+    set levels [hardened::levels_job typ sg13g2_inv_1 kit_inverter $netlist]
+    set charge [hardened::charge_job typ sg13g2_inv_1 sg13g2_inv_1 $netlist {}]
+    hardened::command $levels
+    set text [hardened::command $charge]
+    list [regexp { tclsh benches/charge_injection.tcl } $text] [string first $::env(PDK_ROOT) $text] \
+        [regexp {SIGNOFF_NETLIST=\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice } $text]
+} -result {1 -1 1}
 
 # choice
 proc choice_table {bulk_voter triple_voter kit bulk_low triple_low} {
