@@ -210,7 +210,7 @@ proc levels::run {folder body stop measures} {
 proc levels::figures {values vdd} {
     variable upper
     set before [dict get $values before]
-    if {![string is double -strict $before] || $before <= $upper * $vdd} {
+    if {![injection::positive $before] || $before <= $upper * $vdd} {
         fail "the output starts at $before V, not above [expr {round($upper * 100)}] % of the supply"
     }
     set result {}

@@ -19,12 +19,12 @@ Findings
      - The bulk hardened stage is soft with its output low. P4 passes a low only below threshold, and the always-on shunt PS carries a hit on P1 to ``Y``. A hit on the drain of P1 upsets ``Y`` at 15.9 fC (typ), 9.4 fC (slow) and 7.1 fC at -40 C, against 126 fC and 71 fC for ``sg13g2_inv_1`` at typ and slow. P4's source on ``Y`` upsets at 27.6 fC and 16.1 fC. A loop of two bulk stages flips at 27.7 fC and 20.0 fC, against 44.7 fC and 27.2 fC for ``sg13g2_dlhr_1``. At 1 pC the node KP reaches 2.2 V and turns P2 on.
      - serious
      - The transform gains a triple-well variant. Each hardened cell is settled on its schematic in both variants against its kit reference before layout. The bulk inverter stays as the reproduction of the circuit of A Digital CMOS Design Technique for SEU Hardening, Section III.C. The hardening rows bind at a ratio of 1.5 and print 2.0 as a stretch.
-     - The generator's transform builds both variants, and the hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) simulates the inverter, the inverting majority and the two-stage loop in each on their schematics at typ, slow and cold, every reverse-biased junction in every state, against ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``sg13g2_buf_1``, ``sg13g2_dlhr_1`` and a majority of kit cells. The bulk inverter is the softer variant at every corner and falls to 18.0 fC at cold against 64.1 fC for ``sg13g2_inv_1``, so the finding holds, although the study's bulk inverter needs 47 fC at typ where the review saw 15.9 fC. The review's sizes, loads and junction lists are not recorded, so the difference is not explained. The study chooses the triple-well variant for ``flare_voter_1``, ``flare_alarm_1`` and ``flare_clear_1`` and expects each to meet its hardening row. ``tests/transform.test`` checks the transform's devices and connections. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening``, ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, because no hardened cell is built.
+     - The generator's transform builds both variants, and the hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) simulates the inverter, the inverting majority and the two-stage loop in each on their schematics at typ, slow and cold, every reverse-biased junction in every state, against ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``sg13g2_buf_1``, ``sg13g2_dlhr_1`` and a majority of kit cells. The bulk inverter is the softer variant at every corner and falls to 18.0 fC at cold against 64.1 fC for ``sg13g2_inv_1``, so the finding holds, although the study's bulk inverter needs 47 fC at typ where the review saw 15.9 fC. The review's sizes, loads and junction lists are not recorded, so the difference is not explained. The study chooses the triple-well variant for ``flare_voter_1``, ``flare_alarm_1`` and ``flare_clear_1`` and expects each to meet its hardening row. ``tests/transform.test`` checks the transform's devices and connections. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening``, ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, because no hardened cell is built.
    * - 2
      - One hit on a single shared clear cell erases a real alarm. A 1 pC hit on its output stage keeps ``CLR`` active for 2.7 ns (typ) and 3.6 ns (slow), which clears every flag and all three latches. A voter that idles low turns a 1 pC hit on its KP island into ``ALARM_N`` low for 2.0 ns to 2.5 ns.
      - serious
      - Each latch has its own clear cell. ``CLR_N`` and ``ALARM_N`` idle high, the stronger state of the hardened stage. The consumer qualifies ``ALARM_N`` over 4 ns, and false and lost alarms are defined on two of three latches or an excursion of that length.
-     - In the hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) the triple-well majority needs more charge to pull its output low from the idle state of the clear cell (every input low) than its least over every state, at every corner, so an output that idles high is the stronger state for the chosen variant. The length of the pulse a 1 pC hit leaves is not simulated there. Pending are ``flare:spec:path_errors`` and ``faults:shared_clear``.
+     - In the hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) the triple-well majority needs more charge to pull its output low from the idle state of the clear cell (every input low) than its least over every state, at every corner, so an output that idles high is the stronger state for the chosen variant. The length of the pulse a 1 pC hit leaves is not simulated there. Pending are ``flare:spec:path_errors`` and ``faults:shared_clear``.
    * - 3
      - Polarity errors. A clear output ``CLR = !maj(REQ, ...)`` idles high and holds every sensor and latch clear. Every odd ``stages`` leaves the string output high, so the active-high set holds the flag, three stages included.
      - serious
@@ -39,17 +39,17 @@ Findings
      - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
      - serious
      - Reduced-swing outputs carry a ``max_capacitance`` of 15 fF, are characterised only up to it, and state their ``levels`` at that load and the logic check's step. A bench holds a low noise margin of 0.15 V. No reduced-swing output drives ``ALARM_N``, ``CLR_N`` or another long net, and the nets between hardened cells are don't-touch in the block.
-     - The hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) measures each stage's low 6 ns after the edge and at DC and its fall to 30 % at 15 fF, on ``benches/hardened_levels.tcl``. The bulk stages settle as the review found, and at cold their fall to 30 % takes tens of nanoseconds even at 15 fF. The triple-well stages swing fully. The study admits to ``ALARM_N`` and ``CLR_N`` only a stage whose low 6 ns after the edge is under a tenth of the supply at every corner, and it chooses the triple-well variant for every central cell, so none has a reduced-swing output. ``tests/hardened_levels.test`` compares the bench with a deck written apart. Pending is ``flare:spec:hardened_swing``, for the bulk hardened inverter of a later release.
+     - The hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) measures each stage's low 6 ns after the edge and at DC and its fall to 30 % at 15 fF, on ``benches/hardened_levels.tcl``. The bulk stages settle as the review found, and at cold their fall to 30 % takes tens of nanoseconds even at 15 fF. The triple-well stages swing fully. The study admits to ``ALARM_N`` and ``CLR_N`` only a stage whose low 6 ns after the edge is under a tenth of the supply at every corner, and it chooses the triple-well variant for every central cell, so none has a reduced-swing output. ``tests/hardened_levels.test`` compares the bench with a deck written apart. Pending is ``flare:spec:hardened_swing``, for the bulk hardened inverter of a later release.
    * - 6
      - The slow corner of the first plan is hot, but cold is the worst corner for the hardened stage, and cooling is a tamper method.
      - serious
      - A third corner, ``cold`` (ss, 1.08 V, -40 C), holds for every row and view.
-     - The cold corner is part of the locked limits and applies to every row, and the Liberty view has a cold file, ``lib/flare_cold_1p08V_m40C.lib``. The hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) runs every circuit and reference at cold as well. Cold is the weakest corner of every bulk circuit but the loop. In the triple-well variant the inverter and the majority need within 3 % of the same charge at slow and at cold, and the loop is weaker at slow.
+     - The cold corner is part of the locked limits and applies to every row, and the Liberty view has a cold file, ``lib/flare_cold_1p08V_m40C.lib``. The hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) runs every circuit and reference at cold as well. Cold is the weakest corner of every bulk circuit but the loop. In the triple-well variant the inverter and the majority need within 3 % of the same charge at slow and at cold, and the loop is weaker at slow.
    * - 7
      - A hit on an isolated well is unbounded in the extracted netlist, because Magic extracts no well junction. At 1 pC, KP went to -13.7 V and the back-generation pulse to -39 V, so rows would be decided by the models far outside their range.
      - serious
      - The benches add each island's junction diode and capacitance from the kit's diode models. Only junctions reverse-biased by more than a tenth of the supply are hit, and low-field junctions are listed as not simulated (A Digital CMOS Design Technique for SEU Hardening, Section V).
-     - The charge-injection bench hits only junctions reverse-biased by more than a tenth of the supply and prints the others as not simulated. ``tests/injection.test`` checks the charge convention: a 5 fC laser hit on a lone 10 fF node steps it by Q/C within 2 %, an n hit moves a node held high down, and a p hit moves a node held low up. With ``--islands`` the bench adds each isolated well's junction from the kit's ``ddnwpsub`` and ``isolbox``, with their sidewall capacitances split off because ngspice's diode stops at a charge step there (Charge-injection bench, Islands), and it bounds rejected steps by count as well as accepted points. ``benches/island_check.tcl`` compares the clamped voltage of one hit on the triple-well inverter's p-well with the kit's diode equations at the sensed current, and the hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) gives the two within 0.2 %. ``tests/hardened_bench.test`` holds them within 0.5 %.
+     - The charge-injection bench hits only junctions reverse-biased by more than a tenth of the supply and prints the others as not simulated. ``tests/injection.test`` checks the charge convention: a 5 fC laser hit on a lone 10 fF node steps it by Q/C within 2 %, an n hit moves a node held high down, and a p hit moves a node held low up. With ``--islands`` the bench adds each isolated well's junction from the kit's ``ddnwpsub`` and ``isolbox``, with their sidewall capacitances split off because ngspice's diode stops at a charge step there (Charge-injection bench, Islands), and it bounds rejected steps by count as well as accepted points. ``benches/island_check.tcl`` compares the clamped voltage of one hit on the triple-well inverter's p-well with the kit's diode equations at the sensed current, and the hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) gives the two within 0.2 %. ``tests/hardened_bench.test`` holds them within 0.5 %.
    * - 8
      - CI time. The first plan needed about 38,000 transients, which take 83 minutes on 8 cores and 5.6 hours on 2. The mismatch rows alone needed 9.5 CPU hours.
      - serious
@@ -90,7 +90,7 @@ Minor findings
      - The bench prints 0 when the output has left its level before the hit. The fault ``first_stage_short`` is planted by ``tests/faults/first_stage_short.patch``, and the faults check of ``signoff run`` shows that it fails ``s1_threshold``.
    * - The triple-well variant also loses its isolation at large charge. The rail-side node passes the rail until its junction clamps, which turns the isolated device on (92 fC at the cold corner against 63 fC for ``sg13g2_inv_1``, on a schematic).
      - The hardening rows are set from measured data, and the immunity of the path rests on triplication rather than on one stage.
-     - The hardened stage study (``make hardened-study`` at commit 0ad75f7, Hardened stage study) finds the triple-well inverter at 88.6 fC at cold against 64.1 fC for ``sg13g2_inv_1``, close to the review's figures, with its weakest junction on the rail-side node ``kn``. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening`` and ``flare:spec:path_errors``.
+     - The hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) finds the triple-well inverter at 88.6 fC at cold against 64.1 fC for ``sg13g2_inv_1``, close to the review's figures, with its weakest junction on the rail-side node ``kn``. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening`` and ``flare:spec:path_errors``.
 
 Second reading of the plan
 --------------------------
