@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+DESIGN far_first ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+COMPONENTS 3 ;
+    - b_far sg13g2_inv_1 + PLACED ( 50000 0 ) N ;
+    - a_near sg13g2_inv_1 + PLACED ( 20000 0 ) N ;
+    - sense flare_sensor_s1 + PLACED ( 0 0 ) N ;
+END COMPONENTS
+END DESIGN

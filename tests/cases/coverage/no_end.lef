@@ -1,0 +1,8 @@
+VERSION 5.7 ;
+
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+  END A

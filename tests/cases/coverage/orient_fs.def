@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+DESIGN orient_fs ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+COMPONENTS 2 ;
+    - sense flare_sensor_s1 + PLACED ( 0 3780 ) FS ;
+    - _1_ sg13g2_inv_1 + PLACED ( 30000 0 ) N ;
+END COMPONENTS
+END DESIGN

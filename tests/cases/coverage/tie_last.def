@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+DESIGN tie_last ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+COMPONENTS 4 ;
+    - sensor_b flare_sensor_s1 + PLACED ( 40000 3780 ) FS ;
+    - sensor_a flare_sensor_s1 + PLACED ( 0 3780 ) FS ;
+    - cell_b sg13g2_inv_1 + PLACED ( 28160 7560 ) N ;
+    - cell_a sg13g2_inv_1 + PLACED ( 28160 0 ) N ;
+END COMPONENTS
+END DESIGN
