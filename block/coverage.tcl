@@ -155,6 +155,7 @@ proc coverage::in_units {length units} {
 proc coverage::read_lef {file} {
     reader $file [text $file]
     set macros {}
+    set sites {}
     while {[set word [word]] ne ""} {
         switch -- [string toupper $word] {
             MACRO {
@@ -163,6 +164,13 @@ proc coverage::read_lef {file} {
                     fail "$file:[dict get $macro line]: macro $name is defined twice"
                 }
                 dict set macros $name $macro
+            }
+            SITE {
+                lassign [site] name site
+                if {[dict exists $sites $name]} {
+                    fail "$file:[dict get $site line]: site $name is defined twice"
+                }
+                dict set sites $name $site
             }
             PROPERTYDEFINITIONS - UNITS - SPACING {
                 skip_block $word [string toupper $word] 1
@@ -175,7 +183,7 @@ proc coverage::read_lef {file} {
                     }
                 }
             }
-            LAYER - VIA - VIARULE - SITE - NONDEFAULTRULE - ARRAY {
+            LAYER - VIA - VIARULE - NONDEFAULTRULE - ARRAY {
                 set name [word]
                 skip_block "$word $name" $name
             }
@@ -191,7 +199,7 @@ proc coverage::read_lef {file} {
             }
         }
     }
-    return $macros
+    return [list $macros $sites]
 }
 
 proc coverage::macro {} {
@@ -256,23 +264,82 @@ proc coverage::macro {} {
     if {[llength $size] == 0} {
         fail "$start: macro $name has no SIZE"
     }
-    set width [decimal [lindex $size 0]]
-    set height [decimal [lindex $size 2]]
-    if {[llength $size] != 3 || [string toupper [lindex $size 1]] ne "BY" || $width eq {} || $height eq {}} {
-        fail "$size_line: macro $name: cannot read SIZE [join $size]"
-    }
-    if {[lindex $width 0] == 0 || [lindex $height 0] == 0} {
-        fail "$size_line: macro $name: SIZE [join $size] has a zero side"
-    }
+    lassign [size "macro $name" $size_line $size] width height
     return [list $name [dict create class [string toupper [join $class]] width $width height $height \
         file $source line $line size [join $size]]]
 }
 
+proc coverage::site {} {
+    variable source
+    variable row
+    set name [word]
+    set start [where]
+    set line $row
+    if {$name eq "" || $name eq ";"} {
+        fail "$start: SITE has no name"
+    }
+    set size {}
+    while {1} {
+        set word [word]
+        switch -- [string toupper $word] {
+            "" {
+                fail "$start: site $name has no END $name"
+            }
+            SIZE {
+                if {[llength $size] > 0} {
+                    fail "[where]: site $name has a second SIZE"
+                }
+                set size_line [where]
+                set size [statement "SIZE of site $name"]
+                if {[llength $size] == 0} {
+                    fail "$size_line: site $name has an empty SIZE"
+                }
+            }
+            END {
+                set closing [word]
+                if {$closing ne $name} {
+                    fail "[where]: site $name closes with END $closing"
+                }
+                break
+            }
+            default {
+                statement "$word of site $name"
+            }
+        }
+    }
+
+    if {[llength $size] == 0} {
+        fail "$start: site $name has no SIZE"
+    }
+    lassign [size "site $name" $size_line $size] width height
+    return [list $name [dict create width $width height $height file $source line $line size [join $size]]]
+}
+
+# the width and height of a SIZE statement, as decimals
+proc coverage::size {what line words} {
+    set width [decimal [lindex $words 0]]
+    set height [decimal [lindex $words 2]]
+    if {[llength $words] != 3 || [string toupper [lindex $words 1]] ne "BY" || $width eq {} || $height eq {}} {
+        fail "$line: $what: cannot read SIZE [join $words]"
+    }
+    if {[lindex $width 0] == 0 || [lindex $height 0] == 0} {
+        fail "$line: $what: SIZE [join $words] has a zero side"
+    }
+    return [list $width $height]
+}
+
 # DEF
 
+# Reads on to END DESIGN, so that a ROW or DIEAREA after the components is
+# still counted and a file cut short fails.
 proc coverage::read_def {file} {
     reader $file [text $file]
     set units {}
+    set die {}
+    set rows {}
+    set components {}
+    set read_components 0
+    set closed 0
     while {[set word [word]] ne ""} {
         switch -- [string toupper $word] {
             UNITS {
@@ -283,17 +350,43 @@ proc coverage::read_def {file} {
                     fail "$start: cannot read UNITS [join $words]"
                 }
             }
+            DIEAREA {
+                set start [where]
+                if {[llength $die] > 0} {
+                    fail "$start: a second DIEAREA"
+                }
+                set die [die_area $start [statement DIEAREA]]
+            }
+            ROW {
+                set start [where]
+                lappend rows [core_row $start [statement ROW]]
+            }
             COMPONENTS {
                 if {$units eq {}} {
                     fail "[where]: no UNITS DISTANCE MICRONS before COMPONENTS"
                 }
-                return [list $units [components]]
+                if {$read_components} {
+                    fail "[where]: a second COMPONENTS section"
+                }
+                set components [components]
+                set read_components 1
             }
             PROPERTYDEFINITIONS {
                 skip_block $word [string toupper $word] 1
             }
+            BEGINEXT {
+                set start [where]
+                while {[string toupper [set word [word]]] ne "ENDEXT"} {
+                    if {$word eq ""} {
+                        fail "$start: BEGINEXT has no ENDEXT"
+                    }
+                }
+            }
             END {
-                word
+                if {[string toupper [word]] eq "DESIGN"} {
+                    set closed 1
+                    break
+                }
             }
             default {
                 statement $word
@@ -303,7 +396,58 @@ proc coverage::read_def {file} {
     if {$units eq {}} {
         fail "$file: no UNITS DISTANCE MICRONS"
     }
-    fail "$file: no COMPONENTS section"
+    if {!$read_components} {
+        fail "$file: no COMPONENTS section"
+    }
+    if {!$closed} {
+        fail "$file: no END DESIGN"
+    }
+    return [list $units $die $rows $components]
+}
+
+# the width and height of a two-point DIEAREA
+proc coverage::die_area {line words} {
+    set points {}
+    foreach {open x y close} $words {
+        set x [integer $x]
+        set y [integer $y]
+        if {$open ne "(" || $close ne ")" || $x eq {} || $y eq {}} {
+            fail "$line: cannot read DIEAREA [join $words]"
+        }
+        lappend points [list $x $y]
+    }
+    if {[llength $points] < 2} {
+        fail "$line: cannot read DIEAREA [join $words]"
+    }
+    if {[llength $points] > 2} {
+        fail "$line: DIEAREA is a polygon of [llength $points] points, not a rectangle"
+    }
+    lassign $points lower upper
+    set width [expr {abs([lindex $upper 0] - [lindex $lower 0])}]
+    set height [expr {abs([lindex $upper 1] - [lindex $lower 1])}]
+    if {$width == 0 || $height == 0} {
+        fail "$line: DIEAREA [join $words] has a zero side"
+    }
+    return [list $width $height]
+}
+
+# Only the full form ROW name site x y orientation DO count_x BY count_y STEP
+# step_x step_y is taken, so the shorter forms that DEF allows fail as unread.
+proc coverage::core_row {line words} {
+    variable orientations
+    lassign $words name site x y orientation do count_x by count_y step step_x step_y
+    set numbers {}
+    foreach value [list $x $y $count_x $count_y $step_x $step_y] {
+        lappend numbers [integer $value]
+    }
+    lassign $numbers x y count_x count_y step_x step_y
+    if {[llength $words] != 12 || [string toupper [list $do $by $step]] ne {DO BY STEP}
+            || {} in $numbers || [string toupper $orientation] ni $orientations
+            || $count_x < 1 || $count_y < 1 || $step_x < 0 || $step_y < 0} {
+        fail "$line: cannot read ROW [join $words]"
+    }
+    return [dict create name $name site $site x $x y $y orientation [string toupper $orientation] \
+        count_x $count_x count_y $count_y step_x $step_x step_y $step_y line $line]
 }
 
 proc coverage::components {} {
@@ -401,23 +545,34 @@ proc coverage::measure {def_file lef_files} {
     variable sensor_pattern
     variable turned
 
-    # macros of every LEF
+    # macros and sites of every LEF
     set macros {}
+    set sites {}
     foreach file $lef_files {
-        dict for {name macro} [read_lef $file] {
+        lassign [read_lef $file] file_macros file_sites
+        dict for {name macro} $file_macros {
             if {[dict exists $macros $name]} {
                 fail "$file:[dict get $macro line]: macro $name is also defined in [dict get $macros $name file]"
             }
             dict set macros $name $macro
         }
+        dict for {name site} $file_sites {
+            if {[dict exists $sites $name]} {
+                fail "$file:[dict get $site line]: site $name is also defined in [dict get $sites $name file]"
+            }
+            dict set sites $name $site
+        }
     }
 
-    lassign [read_def $def_file] units components
+    lassign [read_def $def_file] units die rows components
 
-    # centres and classes
+    # centres, boxes and classes
     set sensors {}
     set cells {}
+    set boxes {}
+    set classes {}
     set sensor_macros {}
+    set sensor_orientations {}
     set left_out {}
     set sensor_area 0
     set cell_area 0
@@ -438,6 +593,8 @@ proc coverage::measure {def_file lef_files} {
         }
         set centre [list [expr {2 * [dict get $component x] + $width}] [expr {2 * [dict get $component y] + $height}]]
         set class [dict get $macro class]
+        dict set boxes $name [list [dict get $component x] [dict get $component y] $width $height]
+        dict set classes $name $class
 
         if {[string match $sensor_pattern $macro_name]} {
             if {$class ne "CORE"} {
@@ -445,6 +602,7 @@ proc coverage::measure {def_file lef_files} {
             }
             dict set sensors $name $centre
             dict incr sensor_macros $macro_name
+            dict incr sensor_orientations ${macro_name}_[dict get $component orientation]
             incr sensor_area [expr {$width * $height}]
         } elseif {$class eq "CORE"} {
             dict set cells $name $centre
@@ -479,6 +637,54 @@ proc coverage::measure {def_file lef_files} {
     }
     lassign $farthest farthest_cell nearest_sensor squared
 
+    # die and rows
+    if {[llength $die] == 0} {
+        fail "$def_file: no DIEAREA"
+    }
+    set core_area [core_area $def_file $rows $sites $units]
+
+    # sensor neighbours
+    set right_edges {}
+    set left_edges {}
+    dict for {name box} $boxes {
+        lassign $box x y width height
+        dict lappend right_edges [list [expr {$x + $width}] $y $height] $name
+        dict lappend left_edges [list $x $y $height] $name
+    }
+    set abutting [dict create logic 0 spacer 0 sensor 0 none 0]
+    set logic_masters {}
+    foreach sensor [dict keys $sensors] {
+        lassign [dict get $boxes $sensor] x y width height
+        set line [dict get $components $sensor line]
+        foreach side {left right} edges [list $right_edges $left_edges] edge [list $x [expr {$x + $width}]] {
+            set key [list $edge $y $height]
+            set neighbours {}
+            if {[dict exists $edges $key]} {
+                set neighbours [dict get $edges $key]
+            }
+            if {[llength $neighbours] == 0} {
+                dict incr abutting none
+                continue
+            }
+            if {[llength $neighbours] > 1} {
+                fail "$line: sensor $sensor: more than one component abuts its $side edge: [join $neighbours {, }]"
+            }
+            set neighbour [lindex $neighbours 0]
+            set master [dict get $components $neighbour macro]
+            set class [dict get $classes $neighbour]
+            if {[string match $sensor_pattern $master]} {
+                dict incr abutting sensor
+            } elseif {$class eq "CORE"} {
+                dict incr abutting logic
+                lappend logic_masters $master
+            } elseif {$class eq "CORE SPACER"} {
+                dict incr abutting spacer
+            } else {
+                fail "$line: sensor $sensor: $neighbour on its $side edge is of CLASS $class, neither logic, spacer nor sensor"
+            }
+        }
+    }
+
     # figures
     set square_microns [expr {double($units) ** 2}]
     set figures [dict create \
@@ -502,7 +708,74 @@ proc coverage::measure {def_file lef_files} {
     foreach class [lsort [dict keys $left_out]] {
         dict set figures left_out_[string tolower [join $class _]] [dict get $left_out $class]
     }
+    lassign $die die_width die_height
+    dict set figures die_width_um [format %.6f [expr {$die_width / double($units)}]]
+    dict set figures die_height_um [format %.6f [expr {$die_height / double($units)}]]
+    dict set figures core_area_um2 [format %.6f [expr {$core_area / $square_microns}]]
+    dict set figures utilisation [format %.6f [expr {double($total_area) / $core_area}]]
+    foreach key [lsort [dict keys $sensor_orientations]] {
+        dict set figures orientation_$key [dict get $sensor_orientations $key]
+    }
+    dict for {kind count} $abutting {
+        dict set figures abutting_$kind $count
+    }
+    set logic_masters [lsort -unique $logic_masters]
+    dict set figures abutting_logic_masters [expr {[llength $logic_masters] > 0 ? [join $logic_masters] : "none"}]
     return [list $figures $squared $units]
+}
+
+# Sums the rows' sites in square DEF units. Sites that overlap, in one row or
+# in two, would be counted twice, so they fail.
+proc coverage::core_area {def_file rows sites units} {
+    variable turned
+    if {[llength $rows] == 0} {
+        fail "$def_file: no ROW"
+    }
+
+    # row boxes and area
+    set area 0
+    set row_boxes {}
+    foreach row $rows {
+        dict with row {}
+        if {![dict exists $sites $site]} {
+            fail "$line: row $name: no LEF defines site $site"
+        }
+        set lef_site [dict get $sites $site]
+        set width [in_units [dict get $lef_site width] $units]
+        set height [in_units [dict get $lef_site height] $units]
+        if {$width eq {} || $height eq {}} {
+            fail "[dict get $lef_site file]:[dict get $lef_site line]: site $site: SIZE [dict get $lef_site size] is no whole number of DEF units at $units a micron"
+        }
+        if {$orientation in $turned} {
+            lassign [list $height $width] width height
+        }
+        if {$count_x > 1 && $step_x < $width} {
+            fail "$line: row $name: STEP $step_x is less than the site width $width, so its sites overlap"
+        }
+        if {$count_y > 1 && $step_y < $height} {
+            fail "$line: row $name: STEP $step_y is less than the site height $height, so its sites overlap"
+        }
+        incr area [expr {$count_x * $count_y * $width * $height}]
+        lappend row_boxes [list $x $y [expr {$x + ($count_x - 1) * $step_x + $width}] \
+            [expr {$y + ($count_y - 1) * $step_y + $height}] $name $line]
+    }
+
+    # overlapping rows
+    set row_boxes [lsort -integer -index 1 $row_boxes]
+    set index 0
+    foreach box $row_boxes {
+        lassign $box left bottom right top name
+        foreach other [lrange $row_boxes [incr index] end] {
+            lassign $other other_left other_bottom other_right other_top other_name other_line
+            if {$other_bottom >= $top} {
+                break
+            }
+            if {$other_left < $right && $left < $other_right} {
+                fail "$other_line: row $other_name overlaps row $name"
+            }
+        }
+    }
+    return $area
 }
 
 # Compares sqrt(squared) / (2 units) with the limit digits / 10^decimals in

@@ -72,4 +72,15 @@ MACRO memory_block
   SIZE 20.16 BY 15.12 ;
 END memory_block
 
+MACRO sg13g2_nand2_1
+  CLASS CORE ;
+  SIZE 1.92 BY 3.78 ;
+  SITE CoreSite ;
+END sg13g2_nand2_1
+
+SITE DoubleSite
+  CLASS CORE ;
+  SIZE 0.48 BY 7.56 ;
+END DoubleSite
+
 END LIBRARY

@@ -2,6 +2,9 @@ VERSION 5.8 ;
 DESIGN far_first ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+ROW ROW_0 CoreSite 0 0 N DO 250 BY 1 STEP 480 0 ;
+ROW ROW_1 CoreSite 0 3780 FS DO 250 BY 1 STEP 480 0 ;
+ROW ROW_2 CoreSite 0 7560 N DO 250 BY 1 STEP 480 0 ;
 COMPONENTS 3 ;
     - b_far sg13g2_inv_1 + PLACED ( 50000 0 ) N ;
     - a_near sg13g2_inv_1 + PLACED ( 20000 0 ) N ;

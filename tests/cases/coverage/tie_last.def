@@ -2,6 +2,9 @@ VERSION 5.8 ;
 DESIGN tie_last ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+ROW ROW_0 CoreSite 0 0 N DO 250 BY 1 STEP 480 0 ;
+ROW ROW_1 CoreSite 0 3780 FS DO 250 BY 1 STEP 480 0 ;
+ROW ROW_2 CoreSite 0 7560 N DO 250 BY 1 STEP 480 0 ;
 COMPONENTS 4 ;
     - sensor_b flare_sensor_s1 + PLACED ( 40000 3780 ) FS ;
     - sensor_a flare_sensor_s1 + PLACED ( 0 3780 ) FS ;

@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+DESIGN row_off_grid ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+ROW ROW_0 OffSite 0 0 N DO 250 BY 1 STEP 481 0 ;
+COMPONENTS 2 ;
+    - sense flare_sensor_s1 + PLACED ( 0 0 ) N ;
+    - _1_ sg13g2_inv_1 + PLACED ( 18240 7560 ) N ;
+END COMPONENTS
+END DESIGN

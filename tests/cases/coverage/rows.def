@@ -1,0 +1,14 @@
+VERSION 5.8 ;
+DESIGN rows ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 120000 40000 ) ;
+ROW ROW_0 CoreSite 0 0 N DO 10 BY 1 STEP 480 0 ;
+ROW ROW_1 CoreSite 4800 0 N DO 5 BY 1 STEP 480 0 ;
+ROW ROW_2 CoreSite 0 3780 FS DO 20 BY 1 STEP 480 0 ;
+ROW ROW_3 DoubleSite 0 7560 N DO 10 BY 1 STEP 480 0 ;
+ROW ROW_4 CoreSite 20000 0 E DO 1 BY 5 STEP 0 480 ;
+COMPONENTS 2 ;
+    - sense flare_sensor_s1 + PLACED ( 0 0 ) N ;
+    - _1_ sg13g2_inv_1 + PLACED ( 18240 7560 ) N ;
+END COMPONENTS
+END DESIGN

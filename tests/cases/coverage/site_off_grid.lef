@@ -1,0 +1,8 @@
+VERSION 5.7 ;
+
+SITE OffSite
+  CLASS CORE ;
+  SIZE 0.4805 BY 3.78 ;
+END OffSite
+
+END LIBRARY
