@@ -9,7 +9,15 @@ SIGNOFF ?= signoff
 # the Verilog delays come from the committed typical Liberty
 LIBERTY := lib/flare_typ_1p20V_25C.lib
 
-.PHONY: all views extract characterise kit-cells update-views test signoff check sensor-margin spread-study kit-comparison hardened-study clean
+# the tamper monitor through the flow
+FLOW = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/tamper_monitor/base
+BLOCK_LOGS := build/block/logs/ihp-sg13g2/tamper_monitor/base
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
+COVERAGE_MAX := $(shell sed -n 's/^export COVERAGE_MAX_UM *= *//p' block/config.mk)
+ELAPSED := Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB.
+
+.PHONY: all views extract characterise kit-cells update-views block block-report test signoff check sensor-margin spread-study kit-comparison hardened-study clean
 
 all: views extract characterise
 
@@ -34,10 +42,29 @@ update-views: characterise
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test: extract kit-cells
+# The flow's log goes to a file, and its tail is shown when a step fails.
+block: views
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME must name the flow" >&2; exit 1; }
+	rm -rf build/block
+	mkdir -p $(BLOCK_LOGS)
+	/usr/bin/time -f '$(ELAPSED)' -o $(BLOCK_LOGS)/1_0_block_synth.time \
+		$(FLOW) run-yosys RUN_YOSYS_ARGS="-c $(CURDIR)/block/synth.tcl" > $(BLOCK_LOGS)/1_0_block_synth.log 2>&1 \
+		|| { tail -n 40 $(BLOCK_LOGS)/1_0_block_synth.log; exit 1; }
+	cat $(BLOCK_LOGS)/1_0_block_synth.time >> $(BLOCK_LOGS)/1_0_block_synth.log
+	$(FLOW) > build/block/flow.log 2>&1 || { tail -n 60 build/block/flow.log; exit 1; }
+	$(TCLSH) block/coverage.tcl --def $(BLOCK_RESULTS)/6_final.def --max $(COVERAGE_MAX) \
+		--lef $(KIT_LEF)/sg13g2_tech.lef --lef $(KIT_LEF)/sg13g2_stdcell.lef \
+		$(foreach cell,$(CELLS),--lef lef/$(cell).lef) > build/block/coverage.txt
+	cat build/block/coverage.txt
+
+# the block's figures from the last make block, outside CI
+block-report:
+	$(TCLSH) block/report.tcl --work build/block --output reports/block.md
+
+test: extract kit-cells block
 	$(TCLSH) tests/all.tcl
 
-signoff: characterise
+signoff: characterise block
 	$(SIGNOFF) run signoff/flare.toml
 
 check: test signoff

@@ -34,7 +34,7 @@ Findings
      - Islands under the VDD rail break rule NW.b1. The kit's NWell reaches 0.39 um past the cell top, so a flipped kit row above places VDD NWell in this row from y = 3.39 um. An island there merges with it and shorts its net to VDD.
      - serious
      - Islands lie between y = 0.39 um and 1.59 um, with no NWell of the cell above them and the NMOS devices of the column above the island. The rule is kept in ``generator/rules.tcl``. A hardened inverter is expected to be several times the width of ``sg13g2_inv_2``.
-     - The sensors have no islands, and signoff's abutment check passes for them in every flip. The island rule enters ``generator/rules.tcl`` with the first cell that draws islands, so the flipped-row case in ``tests/cases/`` stands under ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, and the routed check under ``flare:routed``.
+     - The sensors have no islands, and signoff's abutment check passes for them in every flip. The island rule enters ``generator/rules.tcl`` with the first cell that draws islands, so the flipped-row case in ``tests/cases/`` stands under ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``. The routed check passes on the block of sensors and kit logic, which holds no hardened cell yet.
    * - 5
      - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
      - serious
@@ -108,7 +108,7 @@ A second reading of the plan and the specification found six further cases. They
    * - 1
      - The boot self-test passes dead sensors, because every flag powers up set and is already high when the test looks at it.
      - The boot clears and checks that every flag is low, pulses ``TEST`` and checks that every flag is high, then clears again to arm. The alarm to the consumer stays asserted until that last clear.
-     - ``block:boot_self_test``
+     - ``tests/block.test`` (block-1.2 and block-2.2: a sensor whose flag never rises stops the boot, on the RTL and on the routed netlist); ``block:boot_self_test`` for the triplicated armed state
    * - 2
      - The threshold rows pass when only one junction of the string detects, because the least charge over the junctions proves only the lower limit of the window.
      - An added row for each class counts the reverse-biased string junctions that a laser hit of the class maximum leaves without a flag, and allows none. The review of the change below replaced a first form of this row, which bisected the greatest charge.
@@ -157,8 +157,8 @@ The sensor circuit and the rules that the second reading added were reviewed by 
    * - 3
      - The boot self-test could not see each flag. The flags reach the controller only through the OR tree, so one live sensor among dead ones passes the check that every flag is high.
      - serious
-     - The self-test drives ``TEST`` one sensor group at a time and watches the OR tree output, with a clear between groups.
-     - ``block:boot_self_test``
+     - The self-test drives ``TEST`` one sensor group at a time and watches the OR tree output, with a clear between groups. The block makes each sensor a group of its own, since a live sensor in a larger group would still hide a dead one.
+     - ``tests/block.test`` (block-1.2 and block-2.2: one dead sensor among fifteen live ones stops the boot at its own group); ``block:boot_self_test`` for the triplicated armed state
    * - 4
      - The repair of a masked upset opened blind windows. A shot on one latch made the controller clear the sensors at a time the attacker chose, a held beam repeated the clears without limit, and the repair decision itself was not hardened.
      - serious

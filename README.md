@@ -22,12 +22,18 @@ The characteriser under `characterise/` simulates each extracted cell in ngspice
 
 The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall.
 
+## Block
+
+`block/` holds `tamper_monitor`, a block for OpenROAD-flow-scripts on the `ihp-sg13g2` platform. Sixteen sensors of all three classes are fixed on a grid through the rows among a boot controller in kit cells, which tests each sensor in turn with `TEST` and watches the OR tree of the flags before it arms the monitor. The sign-off's routed check runs DRC and LVS on the block's GDS. `doc/block.rst` describes the block, and `reports/block.md` gives its die size, utilisation, sensor counts, coverage and flow stage times.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the library: views from the parameter sets, the extracted netlists and the Liberty |
-| `make check` | runs the unit tests and the whole sign-off, and prints the open items |
+| `make check` | builds the block, runs the unit tests and the whole sign-off, and prints the open items |
+| `make block` | builds the tamper monitor through the flow into `build/block/` and measures its sensor coverage |
+| `make block-report` | writes `reports/block.md` from the last `make block` |
 | `make characterise` | writes the Liberty of every cell to `build/lib/` |
 | `make update-views` | copies the built Liberty over the committed one, then the schematics, symbols, LEF and Verilog built from it |
 | `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
@@ -39,4 +45,4 @@ Built files go to `build/`. The schematics in `xschem/`, the LEF in `lef/`, the 
 
 ## Required tools
 
-The build needs `tclsh`, Magic, xschem, netgen, ngspice, KLayout with its Python module (`PYTHON_EXE` names that Python), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`. `signoff run signoff/flare.toml` judges the library against the locked specification in `signoff/flare.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Everything not met yet is listed with its reason in `signoff/pending`, and the verdict stays `SIGNOFF OPEN` while that list holds a row.
+The build needs `tclsh`, Magic, xschem, netgen, ngspice, KLayout with its Python module (`PYTHON_EXE` names that Python), the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, Icarus Verilog, GNU `time`, and `signoff`. `signoff run signoff/flare.toml` judges the library against the locked specification in `signoff/flare.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Everything not met yet is listed with its reason in `signoff/pending`, and the verdict stays `SIGNOFF OPEN` while that list holds a row.
