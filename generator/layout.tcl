@@ -429,8 +429,8 @@ proc flare::layout::paint {cell width ports} {
         magic::label $name c $type
         magic::port make $index
         switch -- $use {
-            power {magic::port use power; magic::port class inout}
-            ground {magic::port use ground; magic::port class inout}
+            power {magic::port use power; magic::port class inout; magic::port shape abutment}
+            ground {magic::port use ground; magic::port class inout; magic::port shape abutment}
             input {magic::port use signal; magic::port class input}
             output {magic::port use signal; magic::port class output}
         }

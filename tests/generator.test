@@ -48,8 +48,11 @@ test generator-1.2 "the LEF states the row cell as the kit's cells do" -body {
     set lef [bytes [file join $scratch first lef flare_sensor_s3.lef]]
     list [regexp {CLASS CORE ;} $lef] [regexp {SITE CoreSite ;} $lef] \
         [regexp {SYMMETRY X Y ;} $lef] [regexp {SIZE [0-9.]+ BY 3\.780 ;} $lef] \
-        [regexp {GatPoly} $lef]
-} -result {1 1 1 1 0}
+        [regexp {GatPoly} $lef] [regexp {NOWIREEXTENSIONATPIN} $lef] \
+        [regexp -all {SHAPE ABUTMENT ;\n    NETEXPR "(VDD VDD|VSS VSS)!" ;} $lef] \
+        [regexp -all {ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;} $lef] \
+        [regexp -all {ANTENNADIFFAREA [0-9.]+ LAYER Metal1 ;} $lef]
+} -result {1 1 1 1 0 0 2 2 1}
 
 test generator-1.3 "the cell width is whole sites" -body {
     regexp {SIZE ([0-9.]+) BY} [bytes [file join $scratch first lef flare_sensor_s3.lef]] -> width
