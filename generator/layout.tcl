@@ -331,10 +331,9 @@ proc flare::layout::gate_contact {name track {x ""}} {
 }
 
 # input pin over a gate contact, wide enough for a via from above
-proc flare::layout::pin {name x track below above} {
+proc flare::layout::pin {name left track below above} {
     set y [flare::rules::track $track]
-    set half [expr {[rule pin_width] / 2}]
-    set box [list [expr {$x - $half}] [expr {$y - $below}] [expr {$x + $half}] [expr {$y + $above}]]
+    set box [list $left [expr {$y - $below}] [expr {$left + [rule pin_width]}] [expr {$y + $above}]]
     rect m1 {*}$box
     label $name m1 {*}$box input
 }

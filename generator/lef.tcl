@@ -122,3 +122,160 @@ proc flare::lef::pin_form {file pin block} {
     }
     return $out
 }
+
+# pins of one macro: use and port rectangles by layer, in nm
+proc flare::lef::pins {file text cell} {
+    set pins {}
+    set macro 0
+    set pin ""
+    set port 0
+    foreach line [split $text \n] {
+        set words [words $line]
+        set first [lindex $words 0]
+        if {!$macro} {
+            if {$words eq [list MACRO $cell]} {
+                set macro 1
+            }
+            continue
+        }
+        if {$words eq [list END $cell]} {
+            return $pins
+        }
+        if {$pin eq ""} {
+            if {$first eq "PIN"} {
+                set pin [lindex $words 1]
+                dict set pins $pin [dict create use "" rects {}]
+            }
+            continue
+        }
+        if {$port} {
+            switch -- $first {
+                LAYER {
+                    set layer [lindex $words 1]
+                }
+                RECT {
+                    if {[llength $words] != 6 || [lindex $words 5] ne ";" || ![info exists layer]} {
+                        fail "$file: cannot read '[string trim $line]' in pin $pin"
+                    }
+                    set box {}
+                    foreach value [lrange $words 1 4] {
+                        lappend box [expr {round([number $file $value] * 1000)}]
+                    }
+                    dict with pins $pin {
+                        lappend rects [list $layer {*}$box]
+                    }
+                }
+                END {
+                    set port 0
+                    unset -nocomplain layer
+                }
+                default {
+                    fail "$file: cannot read '[string trim $line]' in a port of pin $pin"
+                }
+            }
+            continue
+        }
+        switch -- $first {
+            USE {
+                dict set pins $pin use [lindex $words 1]
+            }
+            PORT {
+                set port 1
+            }
+            END {
+                if {$words ne [list END $pin]} {
+                    fail "$file: pin $pin ends with '[string trim $line]'"
+                }
+                set pin ""
+            }
+        }
+    }
+    if {!$macro} {
+        fail "$file: no macro $cell"
+    }
+    fail "$file: macro $cell has no END"
+}
+
+# whether an area of the given width and height fits inside the union of the
+# rectangles. An area that fits can slide left and then down until its left edge
+# lies on some rectangle's left edge and its bottom on some rectangle's bottom,
+# so only those corners are tried.
+proc flare::lef::fits {rects width height} {
+    set lefts {}
+    set bottoms {}
+    foreach box $rects {
+        lappend lefts [lindex $box 0]
+        lappend bottoms [lindex $box 1]
+    }
+    foreach x [lsort -integer -unique $lefts] {
+        foreach y [lsort -integer -unique $bottoms] {
+            if {[covered $rects $x $y [expr {$x + $width}] [expr {$y + $height}]]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# whether the rectangles cover the area x0 y0 x1 y1, cell by cell of their edges
+proc flare::lef::covered {rects x0 y0 x1 y1} {
+    set xs [list $x0 $x1]
+    set ys [list $y0 $y1]
+    foreach box $rects {
+        lassign $box left bottom right top
+        foreach x [list $left $right] {
+            if {$x > $x0 && $x < $x1} {
+                lappend xs $x
+            }
+        }
+        foreach y [list $bottom $top] {
+            if {$y > $y0 && $y < $y1} {
+                lappend ys $y
+            }
+        }
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        foreach bottom [lrange $ys 0 end-1] top [lrange $ys 1 end] {
+            set inside 0
+            foreach box $rects {
+                lassign $box box_left box_bottom box_right box_top
+                if {$box_left <= $left && $right <= $box_right && $box_bottom <= $bottom && $top <= $box_top} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# every signal pin must offer a Via1 landing on Metal1 in either direction
+proc flare::lef::check_landing {file text cell ports side} {
+    set pins [pins $file $text $cell]
+    set names $ports
+    dict for {name pin} $pins {
+        if {[dict get $pin use] eq "SIGNAL" && $name ni $names} {
+            lappend names $name
+        }
+    }
+    foreach name $names {
+        if {![dict exists $pins $name]} {
+            fail "$file: $cell has no pin $name"
+        }
+        set rects {}
+        foreach rect [dict get $pins $name rects] {
+            if {[lindex $rect 0] eq "Metal1"} {
+                lappend rects [lrange $rect 1 end]
+            }
+        }
+        if {![fits $rects $side $side]} {
+            set size [format %.3f [expr {$side / 1000.0}]]
+            fail "$file: pin $name of $cell has no Metal1 area of $size by $size um for a Via1 landing"
+        }
+    }
+}

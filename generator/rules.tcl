@@ -29,7 +29,8 @@ namespace eval flare::rules {
         nmos_base       480   pSD.j
         pmos_base       3300  pSD.i
         band_width      650   {Cnt.e and M1.b}
-        pin_width       260   {V1.a and V1.c}
+        pin_width       320   {sg13g2_inv_1 input pin}
+        via1_landing    290   {V1.a and V1.c1}
         input_offset    50    M1.b
         gate_pad_space  270   Gat.b
         cont_gate_bridge 350   Gat.b
@@ -50,6 +51,9 @@ namespace eval flare::rules {
     # nmos_base keeps the n gates pSD.j from the substrate tie's pSD, and pmos_base keeps the
     # p gates pSD.i inside the pSD that stops short of the NWell tie. band_width is the widest
     # device a band holds with the gate contact tracks clear of it.
+    # via1_landing is the Metal1 square that holds a Via1 with its V1.c1 end enclosure in
+    # either direction, and every signal pin must offer one. pin_width is the kit's 315 nm
+    # input pin rounded up to an even number of 5 nm steps, so that a pin centres on a contact.
     variable rule {}
     foreach {name value source} $table {
         dict set rule $name $value

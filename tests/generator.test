@@ -149,6 +149,38 @@ test generator-2.3 "a Magic script error is read from the log" -setup {
     set ::env(PATH) $path
 } -result {1 1 0}
 
+test generator-2.4 "a cell whose signal pins are narrower than a Via1 landing is refused on one line" -setup {
+    set copy [file join $scratch narrow]
+    file mkdir $copy
+    file copy [file join $::root generator] $copy
+    set rules [file join $copy generator rules.tcl]
+    set text [bytes $rules]
+    set channel [open $rules w]
+    puts -nonewline $channel [regsub {pin_width +320} $text {pin_width 280}]
+    close $channel
+    set out [file join $scratch narrow_out]
+} -body {
+    set failed [catch {exec tclsh [file join $copy generator flare.tcl] --out $out $params 2>@1} message]
+    set lines [lsearch -all -inline -not -exact [split $message \n] {child process exited abnormally}]
+    list $failed $lines [file exists [file join $out lef flare_sensor_s3.lef]]
+} -result {1 {{flare: flare_sensor_s3.lef: pin TEST of flare_sensor_s3 has no Metal1 area of 0.290 by 0.290 um for a Via1 landing}} 0}
+
+test generator-2.5 "every signal pin offers 0.32 by 0.33 um, the input pin of sg13g2_inv_1" -body {
+    set lef [bytes [file join $scratch first lef flare_sensor_s3.lef]]
+    set pins [flare::lef::pins flare_sensor_s3.lef $lef flare_sensor_s3]
+    set narrow {}
+    foreach name {TEST CLR_N FLAG} {
+        set rects {}
+        foreach rect [dict get $pins $name rects] {
+            lappend rects [lrange $rect 1 end]
+        }
+        if {![flare::lef::fits $rects 320 330]} {
+            lappend narrow $name
+        }
+    }
+    set narrow
+} -result {}
+
 # the GDS layer check
 test generator-3.1 "a GDS without a layer of the row template fails" -body {
     set gds [bytes [file join $scratch first gds flare_sensor_s3.gds]]

@@ -135,4 +135,92 @@ test lef-2.8 "a pin without END fails" -body {
     lindex [failure {flare::lef::form magic.lef $text}] 2
 } -result {magic.lef: pin VSS has no END}
 
+# a macro whose pins are a name and a list of {layer x0 y0 x1 y1} in um
+proc macro {pins} {
+    set lines [list "VERSION 5.7 ;" "MACRO flare_case" "  CLASS CORE ;"]
+    foreach {name shapes} $pins {
+        lappend lines "  PIN $name" "    DIRECTION INPUT ;" "    USE SIGNAL ;" "    PORT"
+        foreach shape $shapes {
+            lassign $shape layer x0 y0 x1 y1
+            lappend lines "      LAYER $layer ;" "        RECT $x0 $y0 $x1 $y1 ;"
+        }
+        lappend lines "    END" "  END $name"
+    }
+    lappend lines "END flare_case" "END LIBRARY"
+    join $lines \n
+}
+
+proc landing {pins {ports A}} {
+    failure {flare::lef::check_landing case.lef [macro $pins] flare_case $ports 290}
+}
+
+# Via1 landings
+test lef-3.1 "a pin of exactly the landing passes" -body {
+    landing {A {{Metal1 1.000 1.000 1.290 1.290}}}
+} -result {0 {} {}}
+
+test lef-3.2 "a pin 5 nm narrower than the landing fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.285 1.290}}}
+} -result {1 {FLARE LEF} {case.lef: pin A of flare_case has no Metal1 area of 0.290 by 0.290 um for a Via1 landing}}
+
+test lef-3.3 "a pin 5 nm lower than the landing fails" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290 1.285}}}] 0
+} -result 1
+
+test lef-3.4 "a pin that is missing fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.320 1.330}}} {A B}
+} -result {1 {FLARE LEF} {case.lef: flare_case has no pin B}}
+
+test lef-3.5 "a landing across Magic's strips passes" -body {
+    landing {A {{Metal1 4.675 1.820 4.995 2.000} {Metal1 4.675 1.660 7.655 1.820} {Metal1 4.675 1.480 4.995 1.660}}}
+} -result {0 {} {}}
+
+test lef-3.6 "two strips shifted by 5 nm hold no landing" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290 1.145} {Metal1 1.005 1.145 1.295 1.290}}}] 0
+} -result 1
+
+test lef-3.7 "a landing on Metal2 alone does not count" -body {
+    lindex [landing {A {{Metal2 1.000 1.000 1.320 1.330} {Metal1 1.000 1.000 1.160 1.330}}}] 0
+} -result 1
+
+test lef-3.8 "a signal pin that the ports leave out is checked too" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.320 1.330}} B {{Metal1 2.000 1.000 2.260 1.330}}}] 2
+} -match glob -result {*pin B of flare_case has no*}
+
+test lef-3.9 "a narrow pin fails before and after a wide one" -body {
+    set wide {{Metal1 1.000 1.000 1.320 1.330}}
+    set narrow {{Metal1 2.000 1.000 2.260 1.330}}
+    list [lindex [landing [list A $wide B $narrow] {A B}] 2] [lindex [landing [list B $narrow A $wide] {B A}] 2]
+} -match glob -result {{*pin B of flare_case has no*} {*pin B of flare_case has no*}}
+
+test lef-3.10 "every pin passes when each has a landing" -body {
+    landing {A {{Metal1 1.000 1.000 1.320 1.330}} B {{Metal1 2.000 1.000 2.290 1.290}}} {A B}
+} -result {0 {} {}}
+
+test lef-3.11 "a garbled rectangle fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.29O 1.290}}}
+} -result {1 {FLARE LEF} {case.lef: cannot read the number '1.29O'}}
+
+test lef-3.12 "a rectangle of three numbers fails" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290}}}] 2
+} -match glob -result {case.lef: cannot read 'RECT 1.000 1.000 1.290*;' in pin A}
+
+test lef-3.13 "a LEF without the macro fails" -body {
+    failure {flare::lef::check_landing case.lef [macro {}] flare_other A 290}
+} -result {1 {FLARE LEF} {case.lef: no macro flare_other}}
+
+test lef-3.14 "a macro without END fails" -body {
+    set text [string map {"END flare_case" ""} [macro {A {{Metal1 1.000 1.000 1.320 1.330}}}]]
+    lindex [failure {flare::lef::check_landing case.lef $text flare_case A 290}] 2
+} -result {case.lef: macro flare_case has no END}
+
+test lef-3.15 "an area fits by its width and its height, not turned" -body {
+    list [flare::lef::fits {{0 0 320 290}} 320 290] [flare::lef::fits {{0 0 320 290}} 290 320] \
+        [flare::lef::fits {{0 0 290 320}} 290 320] [flare::lef::fits {{0 0 290 320}} 320 290]
+} -result {1 0 1 0}
+
+test lef-3.16 "Magic's LEF of flare_sensor_s3 has a landing on every signal pin" -body {
+    failure {flare::lef::check_landing magic.lef $::formed flare_sensor_s3 {TEST CLR_N FLAG} 290}
+} -result {0 {} {}}
+
 cleanupTests

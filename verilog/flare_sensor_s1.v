@@ -21,7 +21,7 @@ module flare_sensor_s1 (TEST, CLR_N, FLAG);
 	specify
 		// flare_typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF
 		// timing checks at slew 0.0186 ns
-		(TEST => FLAG) = 0.3583;
+		(TEST => FLAG) = 0.3585;
 		(CLR_N => FLAG) = 0.2172;
 		$width(posedge TEST, 0.03671);
 		$width(negedge CLR_N, 0.08183);

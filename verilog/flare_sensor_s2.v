@@ -21,7 +21,7 @@ module flare_sensor_s2 (TEST, CLR_N, FLAG);
 	specify
 		// flare_typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF
 		// timing checks at slew 0.0186 ns
-		(TEST => FLAG) = 0.3665;
+		(TEST => FLAG) = 0.3667;
 		(CLR_N => FLAG) = 0.2173;
 		$width(posedge TEST, 0.05481);
 		$width(negedge CLR_N, 0.08183);

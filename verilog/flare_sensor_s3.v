@@ -21,8 +21,8 @@ module flare_sensor_s3 (TEST, CLR_N, FLAG);
 	specify
 		// flare_typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF
 		// timing checks at slew 0.0186 ns
-		(TEST => FLAG) = 0.3584;
-		(CLR_N => FLAG) = 0.2172;
+		(TEST => FLAG) = 0.3586;
+		(CLR_N => FLAG) = 0.2173;
 		$width(posedge TEST, 0.05646);
 		$width(negedge CLR_N, 0.08183);
 		$removal(posedge CLR_N, negedge TEST, 0.241);

@@ -182,9 +182,11 @@ proc flare::cells::sensor::draw {params circuit} {
         gate_column input$k $track $x
         strap node$k
 
-        # the TEST pin grows upwards, away from the restore p landing on track 1
+        # The TEST pin ends on the right with the contact's landing, clear of the node strap,
+        # and grows left and upwards, away from the restore p landing on track 1.
         if {$previous eq ""} {
-            pin TEST $x 2 $half 440
+            set right [expr {$x + [rule cont] / 2 + [rule m1_endcap]}]
+            pin TEST [expr {$right - [rule pin_width]}] 2 $half 440
         } else {
             wire $track [get $previous cont] $x
         }
@@ -205,7 +207,7 @@ proc flare::cells::sensor::draw {params circuit} {
     to_rail rail_right p
 
     gate_column clear 2
-    pin CLR_N [centre clear] 2 260 260
+    pin CLR_N [expr {[centre clear] - [rule pin_width] / 2}] 2 260 260
 
     # the set wire runs above the clear pin
     gate_column set 4
@@ -245,7 +247,7 @@ proc flare::cells::sensor::draw {params circuit} {
     set y [flare::rules::track 1]
     rect poly [centre feedback] [expr {$y - 100}] [get output right] [expr {$y + 100}]
 
-    set pin [strap flag 50]
+    set pin [strap flag [expr {([rule pin_width] - [rule cont]) / 2}]]
     label FLAG m1 {*}$pin output
 
     return $width
