@@ -22,6 +22,32 @@ Flag latch
 
 The set device ``MNS`` takes the last string node and reaches ``VSS`` through ``MNE``, whose gate is ``CLR_N``, so a clear dominates a set. ``MPL`` clears the storage node ``qb`` high, the weak keeper ``MPK`` holds it high, and the n keeper ``MNK`` holds it low through its own ``CLR_N`` device ``MNH``. The latch is skewed so that the flag powers up set. The preset ``standard`` fixes its sizes.
 
+Pins
+----
+
+Every pin is on Metal1. Each signal pin is drawn wide enough for a router to land a Via1 on it in either direction, which needs a Metal1 square of 0.29 um, the Via1 with its end enclosure turned either way. They are as wide as the input pin of the kit's ``sg13g2_inv_1``, rounded up to 10 nm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1
+     - Place
+   * - ``TEST``
+     - 0.32 by 0.52 um
+     - over the first stage's gate contact on track 2
+   * - ``CLR_N``
+     - 0.32 by 0.52 um, with its wire on track 2
+     - over the gate contact of ``MPL`` and ``MNE``
+   * - ``FLAG``
+     - 0.32 um wide, the height of the output contact column
+     - over the output contact column
+   * - ``VDD``, ``VSS``
+     - the rails, with the contact columns they feed
+     - top and bottom edges
+
+The generator reads each pin back from the LEF that Magic writes and refuses a cell whose signal pin holds no such square. Magic writes a pin as horizontal strips (``CLR_N`` is three), so the strips are taken together. The LEF is in the form of the kit's ``sg13g2_stdcell`` LEF: the supply pins carry ``SHAPE ABUTMENT`` and ``NETEXPR``, and the gate and diffusion areas of the signal pins are given on Metal1, the gate areas under the ``OXIDE1`` antenna model.
+
 Parameters
 ----------
 
