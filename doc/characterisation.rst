@@ -90,7 +90,7 @@ The ``[[fault]]`` ``dropped_load_energy`` plants a characteriser that keeps the 
 Results
 -------
 
-The figures below are read from the committed Liberty files, which ``make characterise`` wrote for commit e2fc57a. Delays are at input slew 0.0966 ns and load 0.0234 pF, constraints at slew 0.0186 ns, leakage is ``cell_leakage_power``.
+The figures below are read from the committed Liberty files, which ``make characterise`` wrote for commit 64e17ca. Delays are at input slew 0.0966 ns and load 0.0234 pF, constraints at slew 0.0186 ns, leakage is ``cell_leakage_power``.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The figures below are read from the committed Liberty files, which ``make charac
      - leakage
    * - ``flare_sensor_s1``
      - typ
-     - 358 ps
+     - 359 ps
      - 217 ps
      - 37 ps
      - 82 ps
@@ -129,7 +129,7 @@ The figures below are read from the committed Liberty files, which ``make charac
      - 263 nW
    * - ``flare_sensor_s2``
      - typ
-     - 366 ps
+     - 367 ps
      - 217 ps
      - 55 ps
      - 82 ps
@@ -137,7 +137,7 @@ The figures below are read from the committed Liberty files, which ``make charac
      - 964 pW
    * - ``flare_sensor_s2``
      - slow
-     - 596 ps
+     - 597 ps
      - 330 ps
      - 83 ps
      - 124 ps
@@ -153,7 +153,7 @@ The figures below are read from the committed Liberty files, which ``make charac
      - 73 pW
    * - ``flare_sensor_s3``
      - typ
-     - 358 ps
+     - 359 ps
      - 217 ps
      - 56 ps
      - 82 ps
@@ -163,9 +163,9 @@ The figures below are read from the committed Liberty files, which ``make charac
      - slow
      - 586 ps
      - 330 ps
-     - 88 ps
-     - 124 ps
-     - 415 ps
+     - 89 ps
+     - 122 ps
+     - 461 ps
      - 594 pW
    * - ``flare_sensor_s3``
      - cold
@@ -173,7 +173,7 @@ The figures below are read from the committed Liberty files, which ``make charac
      - 331 ps
      - 108 ps
      - 122 ps
-     - 394 ps
+     - 387 ps
      - 18 pW
 
 The leakage of ``flare_sensor_s1`` is the static current of its bias branch, so a block's sensor count is sized with it. The removal is the time a boot sequence must wait after its ``TEST`` pulse before it releases the clear. ``reports/kit_comparison.md`` sets these figures beside ``sg13g2_dfrbp_1`` and ``sg13g2_inv_1``.

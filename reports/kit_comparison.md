@@ -23,12 +23,12 @@ All arcs are read at input slew 0.0966 ns and load 0.0234 pF, an entry that ever
 
 | Cell | Arc | Timing type | Output | Delay (ps) | Energy (fJ) | Source |
 |---|---|---|---|---|---|---|
-| `flare_sensor_s1` | `TEST` to `FLAG` | preset | rise | 358.3 | 11.02 | O |
-| `flare_sensor_s1` | `CLR_N` to `FLAG` | clear | fall | 217.2 | 12.68 | O |
-| `flare_sensor_s2` | `TEST` to `FLAG` | preset | rise | 366.5 | 11.67 | O |
-| `flare_sensor_s2` | `CLR_N` to `FLAG` | clear | fall | 217.3 | 12.69 | O |
-| `flare_sensor_s3` | `TEST` to `FLAG` | preset | rise | 358.4 | 11.15 | O |
-| `flare_sensor_s3` | `CLR_N` to `FLAG` | clear | fall | 217.2 | 12.69 | O |
+| `flare_sensor_s1` | `TEST` to `FLAG` | preset | rise | 358.5 | 11.05 | O |
+| `flare_sensor_s1` | `CLR_N` to `FLAG` | clear | fall | 217.2 | 12.71 | O |
+| `flare_sensor_s2` | `TEST` to `FLAG` | preset | rise | 366.7 | 11.69 | O |
+| `flare_sensor_s2` | `CLR_N` to `FLAG` | clear | fall | 217.3 | 12.72 | O |
+| `flare_sensor_s3` | `TEST` to `FLAG` | preset | rise | 358.6 | 11.16 | O |
+| `flare_sensor_s3` | `CLR_N` to `FLAG` | clear | fall | 217.3 | 12.72 | O |
 | `sg13g2_dfrbp_1` | `CLK` to `Q` | rising_edge | rise | 286.6 | 46.55 | K |
 | `sg13g2_dfrbp_1` | `RESET_B` to `Q` | clear | fall | 336.5 | 38.17 | K |
 | `sg13g2_inv_1` | `A` to `Y` | combinational | rise | 127.4 | 1.711 | K |
@@ -40,7 +40,7 @@ All arcs are read at input slew 0.0966 ns and load 0.0234 pF, an entry that ever
 |---|---|---|---|---|---|---|
 | `flare_sensor_s1` | 1.28 | 12.3 | 1990 | 17900 | 1.25 | 0.645 |
 | `flare_sensor_s2` | 1.21 | 11.7 | 1.70 | 15.3 | 1.28 | 0.646 |
-| `flare_sensor_s3` | 0.724 | 7.00 | 0.486 | 4.37 | 1.25 | 0.645 |
+| `flare_sensor_s3` | 0.724 | 7.00 | 0.486 | 4.37 | 1.25 | 0.646 |
 
 Each ratio divides a sensor's figure (source O) by the kit cell's figure (source K) from the tables above. The delay ratios set different arcs side by side. The sensor's preset from `TEST` raises `FLAG` without a clock and stands against the flip-flop's clocked rise of `Q`. The sensor's clear from `CLR_N` and the flip-flop's clear from `RESET_B` both drop the output asynchronously.
 
@@ -48,5 +48,5 @@ Each ratio divides a sensor's figure (source O) by the kit cell's figure (source
 
 | Source | Liberty |
 |---|---|
-| O | `lib/flare_typ_1p20V_25C.lib` at commit e2fc57a |
+| O | `lib/flare_typ_1p20V_25C.lib` at commit 64e17ca |
 | K | the kit's Liberty sg13g2_stdcell_typ_1p20V_25C, as shipped |
