@@ -331,10 +331,9 @@ proc flare::layout::gate_contact {name track {x ""}} {
 }
 
 # input pin over a gate contact, wide enough for a via from above
-proc flare::layout::pin {name x track below above} {
+proc flare::layout::pin {name left track below above} {
     set y [flare::rules::track $track]
-    set half [expr {[rule pin_width] / 2}]
-    set box [list [expr {$x - $half}] [expr {$y - $below}] [expr {$x + $half}] [expr {$y + $above}]]
+    set box [list $left [expr {$y - $below}] [expr {$left + [rule pin_width]}] [expr {$y + $above}]]
     rect m1 {*}$box
     label $name m1 {*}$box input
 }
@@ -429,8 +428,8 @@ proc flare::layout::paint {cell width ports} {
         magic::label $name c $type
         magic::port make $index
         switch -- $use {
-            power {magic::port use power; magic::port class inout}
-            ground {magic::port use ground; magic::port class inout}
+            power {magic::port use power; magic::port class inout; magic::port shape abutment}
+            ground {magic::port use ground; magic::port class inout; magic::port shape abutment}
             input {magic::port use signal; magic::port class input}
             output {magic::port use signal; magic::port class output}
         }

@@ -1,0 +1,226 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root generator lef.tcl]
+set cases [file join $root tests cases lef]
+configure {*}$argv
+
+proc bytes {path} {
+    set channel [open $path r]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+proc failure {script} {
+    set code [catch {uplevel 1 $script} message options]
+    set errorcode {}
+    if {[dict exists $options -errorcode]} {
+        set errorcode [dict get $options -errorcode]
+    }
+    return [list $code $errorcode $message]
+}
+
+set magic [bytes [file join $cases flare_sensor_s3_magic.lef]]
+set formed [flare::lef::form magic.lef $magic]
+
+# the lines of one pin from USE up to its PORT, with numbers shown as x
+proc pin_head {text cell pin} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "MACRO $cell"} {
+            set inside 1
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string trim $line] eq "PIN $pin"} {
+            set inside 2
+            continue
+        }
+        if {$inside == 2} {
+            if {[string trim $line] eq "PORT"} {
+                break
+            }
+            regsub -all {\m[0-9]+\.[0-9]+\M} $line x line
+            if {![string match "*DIRECTION*" $line]} {
+                lappend lines $line
+            }
+        }
+    }
+    return $lines
+}
+
+proc kit_lef {} {
+    bytes [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+}
+
+# the kit's form
+test lef-1.1 "supply pins carry the kit's SHAPE and NETEXPR lines" -body {
+    set kit [kit_lef]
+    list [expr {[pin_head $::formed flare_sensor_s3 VDD] eq [pin_head $kit sg13g2_inv_1 VDD]}] \
+        [expr {[pin_head $::formed flare_sensor_s3 VSS] eq [pin_head $kit sg13g2_inv_1 VSS]}] \
+        [pin_head $::formed flare_sensor_s3 VDD]
+} -result {1 1 {{    USE POWER ;} {    SHAPE ABUTMENT ;} {    NETEXPR "VDD VDD!" ;}}}
+
+test lef-1.2 "input and output antenna lines read as the kit's" -body {
+    set kit [kit_lef]
+    list [expr {[pin_head $::formed flare_sensor_s3 TEST] eq [pin_head $kit sg13g2_inv_1 A]}] \
+        [expr {[pin_head $::formed flare_sensor_s3 CLR_N] eq [pin_head $kit sg13g2_inv_1 A]}] \
+        [expr {[pin_head $::formed flare_sensor_s3 FLAG] eq [pin_head $kit sg13g2_inv_1 Y]}] \
+        [regexp -all -line {^      ANTENNAGATEAREA 0\.143000 LAYER Metal1 ;$} $::formed]
+} -result {1 1 1 1}
+
+test lef-1.3 "NOWIREEXTENSIONATPIN goes and every other line of Magic's stays in order" -body {
+    set kept {}
+    foreach line [split $::magic \n] {
+        if {![regexp {NOWIREEXTENSIONATPIN|ANTENNA} $line]} {
+            lappend kept $line
+        }
+    }
+    set left {}
+    foreach line [split $::formed \n] {
+        if {![regexp {NETEXPR|ANTENNA} $line]} {
+            lappend left $line
+        }
+    }
+    list [regexp {NOWIREEXTENSIONATPIN} $::formed] [expr {$kept eq $left}]
+} -result {0 1}
+
+test lef-1.4 "the form gives the same text twice" -body {
+    expr {[flare::lef::form magic.lef $::magic] eq $::formed}
+} -result 1
+
+# what the form refuses
+test lef-2.1 "a supply pin without SHAPE ABUTMENT fails" -body {
+    set text [string map [list "    USE GROUND ;\n    SHAPE ABUTMENT ;\n" "    USE GROUND ;\n"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: supply pin VSS has no SHAPE ABUTMENT}
+
+test lef-2.2 "a supply pin of another shape fails" -body {
+    set text [string map [list "    USE POWER ;\n    SHAPE ABUTMENT ;\n" "    USE POWER ;\n    SHAPE RING ;\n"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: supply pin VDD has 'SHAPE RING ;', not SHAPE ABUTMENT}
+
+test lef-2.3 "a supply pin that has a NETEXPR already fails" -body {
+    set text [string map [list "    SHAPE ABUTMENT ;\n" "    SHAPE ABUTMENT ;\n    NETEXPR \"VDD VDD!\" ;\n"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: pin VDD already has a NETEXPR}
+
+test lef-2.4 "a garbled antenna area fails" -body {
+    set text [string map [list "ANTENNAGATEAREA 0.039000 ;" "ANTENNAGATEAREA 0.0x39 ;"] $::magic]
+    failure {flare::lef::form magic.lef $text}
+} -result {1 {FLARE LEF} {magic.lef: cannot read the number '0.0x39'}}
+
+test lef-2.5 "an antenna line of another form fails" -body {
+    set text [string map [list "ANTENNADIFFAREA 0.425500 ;" "ANTENNADIFFAREA 0.425500 LAYER Metal1 ;"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: cannot read 'ANTENNADIFFAREA 0.425500 LAYER Metal1 ;' in pin FLAG}
+
+test lef-2.6 "antenna area on a pin of two layers fails" -body {
+    set text [string map [list "    END\n  END TEST" \
+        "      LAYER Metal2 ;\n        RECT 0.930 1.660 1.250 2.180 ;\n    END\n  END TEST"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: pin TEST has its antenna area on 2 layers, not one}
+
+test lef-2.7 "antenna area outside a pin fails" -body {
+    set text [string map [list "  SITE CoreSite ;\n" "  SITE CoreSite ;\n    ANTENNAGATEAREA 0.039000 ;\n"] $::magic]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: ANTENNAGATEAREA outside a pin}
+
+test lef-2.8 "a pin without END fails" -body {
+    set text [string range $::magic 0 [string first "  END VSS" $::magic]-1]
+    lindex [failure {flare::lef::form magic.lef $text}] 2
+} -result {magic.lef: pin VSS has no END}
+
+# a macro whose pins are a name and a list of {layer x0 y0 x1 y1} in um
+proc macro {pins} {
+    set lines [list "VERSION 5.7 ;" "MACRO flare_case" "  CLASS CORE ;"]
+    foreach {name shapes} $pins {
+        lappend lines "  PIN $name" "    DIRECTION INPUT ;" "    USE SIGNAL ;" "    PORT"
+        foreach shape $shapes {
+            lassign $shape layer x0 y0 x1 y1
+            lappend lines "      LAYER $layer ;" "        RECT $x0 $y0 $x1 $y1 ;"
+        }
+        lappend lines "    END" "  END $name"
+    }
+    lappend lines "END flare_case" "END LIBRARY"
+    join $lines \n
+}
+
+proc landing {pins {ports A}} {
+    failure {flare::lef::check_landing case.lef [macro $pins] flare_case $ports 290}
+}
+
+# Via1 landings
+test lef-3.1 "a pin of exactly the landing passes" -body {
+    landing {A {{Metal1 1.000 1.000 1.290 1.290}}}
+} -result {0 {} {}}
+
+test lef-3.2 "a pin 5 nm narrower than the landing fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.285 1.290}}}
+} -result {1 {FLARE LEF} {case.lef: pin A of flare_case has no Metal1 area of 0.290 by 0.290 um for a Via1 landing}}
+
+test lef-3.3 "a pin 5 nm lower than the landing fails" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290 1.285}}}] 0
+} -result 1
+
+test lef-3.4 "a pin that is missing fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.320 1.330}}} {A B}
+} -result {1 {FLARE LEF} {case.lef: flare_case has no pin B}}
+
+test lef-3.5 "a landing across Magic's strips passes" -body {
+    landing {A {{Metal1 4.675 1.820 4.995 2.000} {Metal1 4.675 1.660 7.655 1.820} {Metal1 4.675 1.480 4.995 1.660}}}
+} -result {0 {} {}}
+
+test lef-3.6 "two strips shifted by 5 nm hold no landing" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290 1.145} {Metal1 1.005 1.145 1.295 1.290}}}] 0
+} -result 1
+
+test lef-3.7 "a landing on Metal2 alone does not count" -body {
+    lindex [landing {A {{Metal2 1.000 1.000 1.320 1.330} {Metal1 1.000 1.000 1.160 1.330}}}] 0
+} -result 1
+
+test lef-3.8 "a signal pin that the ports leave out is checked too" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.320 1.330}} B {{Metal1 2.000 1.000 2.260 1.330}}}] 2
+} -match glob -result {*pin B of flare_case has no*}
+
+test lef-3.9 "a narrow pin fails before and after a wide one" -body {
+    set wide {{Metal1 1.000 1.000 1.320 1.330}}
+    set narrow {{Metal1 2.000 1.000 2.260 1.330}}
+    list [lindex [landing [list A $wide B $narrow] {A B}] 2] [lindex [landing [list B $narrow A $wide] {B A}] 2]
+} -match glob -result {{*pin B of flare_case has no*} {*pin B of flare_case has no*}}
+
+test lef-3.10 "every pin passes when each has a landing" -body {
+    landing {A {{Metal1 1.000 1.000 1.320 1.330}} B {{Metal1 2.000 1.000 2.290 1.290}}} {A B}
+} -result {0 {} {}}
+
+test lef-3.11 "a garbled rectangle fails" -body {
+    landing {A {{Metal1 1.000 1.000 1.29O 1.290}}}
+} -result {1 {FLARE LEF} {case.lef: cannot read the number '1.29O'}}
+
+test lef-3.12 "a rectangle of three numbers fails" -body {
+    lindex [landing {A {{Metal1 1.000 1.000 1.290}}}] 2
+} -match glob -result {case.lef: cannot read 'RECT 1.000 1.000 1.290*;' in pin A}
+
+test lef-3.13 "a LEF without the macro fails" -body {
+    failure {flare::lef::check_landing case.lef [macro {}] flare_other A 290}
+} -result {1 {FLARE LEF} {case.lef: no macro flare_other}}
+
+test lef-3.14 "a macro without END fails" -body {
+    set text [string map {"END flare_case" ""} [macro {A {{Metal1 1.000 1.000 1.320 1.330}}}]]
+    lindex [failure {flare::lef::check_landing case.lef $text flare_case A 290}] 2
+} -result {case.lef: macro flare_case has no END}
+
+test lef-3.15 "an area fits by its width and its height, not turned" -body {
+    list [flare::lef::fits {{0 0 320 290}} 320 290] [flare::lef::fits {{0 0 320 290}} 290 320] \
+        [flare::lef::fits {{0 0 290 320}} 290 320] [flare::lef::fits {{0 0 290 320}} 320 290]
+} -result {1 0 1 0}
+
+test lef-3.16 "Magic's LEF of flare_sensor_s3 has a landing on every signal pin" -body {
+    failure {flare::lef::check_landing magic.lef $::formed flare_sensor_s3 {TEST CLR_N FLAG} 290}
+} -result {0 {} {}}
+
+cleanupTests
