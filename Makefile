@@ -15,6 +15,7 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/tamper_monitor/base
 BLOCK_LOGS := build/block/logs/ihp-sg13g2/tamper_monitor/base
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 COVERAGE_MAX := $(shell sed -n 's/^export COVERAGE_MAX_UM *= *//p' block/config.mk)
+STAGE = /usr/bin/time -f 'make: $@ took %e s'
 ELAPSED := Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB.
 
 .PHONY: all views extract characterise kit-cells update-views block block-report test signoff check sensor-margin spread-study kit-comparison hardened-study clean
@@ -22,17 +23,17 @@ ELAPSED := Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memo
 all: views extract characterise
 
 views:
-	$(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS) $(HARDENED)
+	$(STAGE) $(TCLSH) generator/flare.tcl --liberty $(LIBERTY) $(PARAMS) $(HARDENED)
 
 extract: views
-	$(SIGNOFF) extract signoff/flare.toml $(CELLS)
+	$(STAGE) $(SIGNOFF) extract signoff/flare.toml $(CELLS)
 
 characterise: extract
-	$(TCLSH) characterise/characterise.tcl $(CELLS)
+	$(STAGE) $(TCLSH) characterise/characterise.tcl $(CELLS)
 
 # the kit's reference cells, extracted as the sensors are
 kit-cells:
-	$(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1
+	$(STAGE) $(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1
 
 # copies the built views over the committed ones after a change to the generator
 update-views: characterise
@@ -51,7 +52,7 @@ block: views
 		$(FLOW) run-yosys RUN_YOSYS_ARGS="-c $(CURDIR)/block/synth.tcl" > $(BLOCK_LOGS)/1_0_block_synth.log 2>&1 \
 		|| { tail -n 40 $(BLOCK_LOGS)/1_0_block_synth.log; exit 1; }
 	cat $(BLOCK_LOGS)/1_0_block_synth.time >> $(BLOCK_LOGS)/1_0_block_synth.log
-	$(FLOW) > build/block/flow.log 2>&1 || { tail -n 60 build/block/flow.log; exit 1; }
+	$(STAGE) $(FLOW) > build/block/flow.log 2>&1 || { tail -n 60 build/block/flow.log; exit 1; }
 	$(TCLSH) block/coverage.tcl --def $(BLOCK_RESULTS)/6_final.def --max $(COVERAGE_MAX) \
 		--lef $(KIT_LEF)/sg13g2_tech.lef --lef $(KIT_LEF)/sg13g2_stdcell.lef \
 		$(foreach cell,$(CELLS),--lef lef/$(cell).lef) > build/block/coverage.txt
@@ -62,10 +63,10 @@ block-report:
 	$(TCLSH) block/report.tcl --work build/block --output reports/block.md
 
 test: extract kit-cells block
-	$(TCLSH) tests/all.tcl
+	$(STAGE) $(TCLSH) tests/all.tcl
 
 signoff: characterise block
-	$(SIGNOFF) run signoff/flare.toml
+	$(STAGE) $(SIGNOFF) run signoff/flare.toml
 
 check: test signoff
 	@echo "open items (signoff/pending):"

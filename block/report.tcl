@@ -127,7 +127,7 @@ proc report::write {work output commit cores} {
     lappend lines "# Tamper monitor block" ""
     lappend lines "The tamper monitor of `block/` was built by `make block` at commit $commit on $cores cores, and this page was written from that build by `make block-report`."
     lappend lines "" "| Figure | Value |" "|---|---|"
-    lappend lines "| die | [{*}$get die_width_um] um by [{*}$get die_height_um] um |"
+    lappend lines "| die | [format %.2f [{*}$get die_width_um]] um by [format %.2f [{*}$get die_height_um]] um |"
     lappend lines "| core area | [format %.1f [{*}$get core_area_um2]] um2 |"
     lappend lines "| utilisation (CORE cells, sensors included) | [percent [{*}$get utilisation]] % |"
     lappend lines "| sensors | [{*}$get sensors]: [join $sensors {, }] |"
@@ -137,6 +137,8 @@ proc report::write {work output commit cores} {
     lappend lines "| detailed routing violations | $route_violations |"
 
     lappend lines "" "## Stage times" ""
+    lappend lines "Each stage's time is the sum of the elapsed times that the flow's logs of that stage give."
+    lappend lines ""
     lappend lines "| Stage | Logs | Elapsed (s) |" "|---|---|---|"
     set total 0.0
     foreach {name count seconds} $times {
@@ -153,7 +155,7 @@ proc report::write {work output commit cores} {
     lappend lines ""
     lappend lines "Of the sensors' [expr {2 * [{*}$get sensors]}] sides, [{*}$get abutting_logic] abut kit logic, [{*}$get abutting_spacer] abut fill or decap cells, [{*}$get abutting_sensor] abut another sensor and [{*}$get abutting_none] abut nothing. The kit logic that abuts a sensor is [join [lmap macro [{*}$get abutting_logic_masters] {string cat ` $macro `}] {, }]."
     lappend lines ""
-    lappend lines "The flow places cells only as R0 (DEF N) and MX (DEF FS), so the block exercises each sensor in those two orientations with kit cells on either side. The flips about the vertical axis (MY and R180) and the pairs of cells the block does not hold are left to signoff's abutment check."
+    lappend lines "The flow places cells only as R0 (DEF N) and MX (DEF FS), so the block exercises each sensor class in those two orientations, beside the kit cells counted above. The flips about the vertical axis (MY and R180) and the pairs of cells the block does not hold are left to signoff's abutment check."
 
     set channel [open $output w]
     puts $channel [join $lines \n]
