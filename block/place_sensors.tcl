@@ -14,7 +14,7 @@ set pitch_y [expr {round($pitch_y * $units)}]
 set core_rows [lsort -integer -index 0 [lmap row [$block getRows] {
     list [lindex [$row getOrigin] 1] [lindex [$row getOrigin] 0] [$row getOrient] [[$row getSite] getWidth] [[$row getSite] getHeight]
 }]]
-lassign [lindex $core_rows 0] core_y core_x orient site_width row_height
+lassign [lindex $core_rows 0] - - - site_width row_height
 if {$pitch_x % $site_width || $pitch_y % $row_height} {
     sensor_fail "pitch $::env(SENSOR_PITCH) is not a whole number of sites and rows"
 }
@@ -27,7 +27,7 @@ if {$rows * $rows_per_pitch > [llength $core_rows]} {
 }
 set core_width [[[lindex [$block getRows] 0] getBBox] dx]
 if {$columns * $pitch_x > $core_width} {
-    sensor_fail "$columns columns at $pitch_x do not fit in $core_width"
+    sensor_fail [format "%d columns at %.2f um do not fit in the core's %.2f um" $columns [expr {double($pitch_x) / $units}] [expr {double($core_width) / $units}]]
 }
 
 # each sensor to the middle of its grid cell

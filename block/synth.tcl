@@ -44,7 +44,9 @@ opt_clean -purge
 hilomap -singleton -hicell {*}[environment TIEHI_CELL_AND_PORT] -locell {*}[environment TIELO_CELL_AND_PORT]
 insbuf -buf {*}[environment MIN_BUF_CELL_AND_PORTS]
 
-# every sensor kept, and nothing left unmapped
+# every sensor of the grid kept, and nothing left unmapped
+lassign [environment SENSOR_GRID] columns rows
+select -assert-count [expr {$columns * $rows}] t:flare_sensor_*
 foreach cell {flare_sensor_s1 flare_sensor_s2 flare_sensor_s3} {
     select -assert-min 1 t:$cell
 }

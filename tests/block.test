@@ -185,5 +185,59 @@ test block-6.2 {a missing figure fails} -setup {
     report::figures [file join $scratch short.txt]
 } -returnCodes error -match glob -result {*: no figure die_width_um}
 
+# sensor placement on the block's own floorplan, pitch 30.72 um by 22.68 um:
+# row[0].column[1] (s2, 16.80 um wide) centres at 17.76 + 30.72 + 15.36 = 63.84 um,
+# its left edge 55.44 um falls to site 78, 17.76 + 78 * 0.48 = 55.20 um, on core
+# row 3 at 18.90 + 3 * 3.78 = 30.24 um (FS); row[1] takes core row 6 + 3 - 1 = 8,
+# 18.90 + 8 * 3.78 = 49.14 um (N)
+proc place {pitch grid} {
+    global root results scratch env
+    set script [file join $scratch place.tcl]
+    # the saved floorplan holds the sensors fixed already, so they are freed first
+    write_file $script [join [list \
+        "read_db [file join $results 2_1_floorplan.odb]" \
+        {foreach inst [[ord::get_db_block] getInsts] {$inst setPlacementStatus PLACED}} \
+        "source [file join $root block place_sensors.tcl]"] \n]
+    set env(SENSOR_PITCH) $pitch
+    set env(SENSOR_GRID) $grid
+    set code [catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]
+    list $code [lmap line [split $output \n] {
+        if {![string match place_sensors:* $line]} continue
+        set line
+    }]
+}
+
+test block-7.1 {each sensor lands at the middle of its grid cell, on a whole site} -body {
+    lassign [place {30.72 22.68} {4 4}] code lines
+    list $code [llength $lines] [lindex $lines 1] [lindex $lines 4]
+} -result [list 0 16 {place_sensors: row\[0\].column\[1\].s2.sensor flare_sensor_s2 at 55.2 30.24 MX} \
+    {place_sensors: row\[1\].column\[0\].s2.sensor flare_sensor_s2 at 24.48 49.14 R0}]
+
+test block-7.2 {a pitch one site short of the grid still fits} -body {
+    lindex [place {30.24 22.68} {4 4}] 0
+} -result 0
+
+test block-7.3 {a pitch that is no whole number of sites fails} -body {
+    place {30.70 22.68} {4 4}
+} -result {1 {{place_sensors: pitch 30.70 22.68 is not a whole number of sites and rows}}}
+
+test block-7.4 {a pitch under two rows fails} -body {
+    place {30.72 3.78} {4 4}
+} -result {1 {{place_sensors: pitch 30.72 3.78 is under two rows, so the grid rows cannot alternate their orientation}}}
+
+test block-7.5 {four columns one site wider than the core fail} -body {
+    place {31.20 22.68} {4 4}
+} -result {1 {{place_sensors: 4 columns at 31.20 um do not fit in the core's 122.88 um}}}
+
+test block-7.6 {a grid with fewer places than sensors fails} -body {
+    lassign [place {30.72 22.68} {3 4}] code lines
+    list $code [lindex $lines end]
+} -result {1 {place_sensors: row\[0\].column\[3\].s1.sensor is outside the 3 by 4 grid or shares its place}}
+
+test block-7.7 {a grid with more places than sensors fails} -body {
+    lassign [place {24.48 22.68} {5 4}] code lines
+    list $code [lindex $lines end]
+} -result {1 {place_sensors: 16 sensors for a 5 by 4 grid}}
+
 file delete -force $scratch
 cleanupTests
