@@ -52,7 +52,9 @@ block: views
 		$(FLOW) run-yosys RUN_YOSYS_ARGS="-c $(CURDIR)/block/synth.tcl" > $(BLOCK_LOGS)/1_0_block_synth.log 2>&1 \
 		|| { tail -n 40 $(BLOCK_LOGS)/1_0_block_synth.log; exit 1; }
 	cat $(BLOCK_LOGS)/1_0_block_synth.time >> $(BLOCK_LOGS)/1_0_block_synth.log
-	$(STAGE) $(FLOW) > build/block/flow.log 2>&1 || { tail -n 60 build/block/flow.log; exit 1; }
+	/usr/bin/time -f 'make: block flow took %e s' -o build/block/flow.time \
+		$(FLOW) > build/block/flow.log 2>&1 || { tail -n 60 build/block/flow.log; exit 1; }
+	cat build/block/flow.time
 	$(TCLSH) block/coverage.tcl --def $(BLOCK_RESULTS)/6_final.def --max $(COVERAGE_MAX) \
 		--lef $(KIT_LEF)/sg13g2_tech.lef --lef $(KIT_LEF)/sg13g2_stdcell.lef \
 		$(foreach cell,$(CELLS),--lef lef/$(cell).lef) > build/block/coverage.txt

@@ -1,10 +1,10 @@
 # Tamper monitor block
 
-The tamper monitor of `block/` was built by `make block` at commit dbad334 on 8 cores, and this page was written from that build by `make block-report`.
+The tamper monitor of `block/` was built by `make block` at commit 6b6ea04 on 8 cores, and this page was written from that build by `make block-report`.
 
 | Figure | Value |
 |---|---|
-| die | 158.400000 um by 128.520000 um |
+| die | 158.40 um by 128.52 um |
 | core area | 11147.7 um2 |
 | utilisation (CORE cells, sensors included) | 44.4 % |
 | sensors | 16: 6 `flare_sensor_s1`, 5 `flare_sensor_s2`, 5 `flare_sensor_s3` |
@@ -15,15 +15,17 @@ The tamper monitor of `block/` was built by `make block` at commit dbad334 on 8 
 
 ## Stage times
 
+Each stage's time is the sum of the elapsed times that the flow's logs of that stage give.
+
 | Stage | Logs | Elapsed (s) |
 |---|---|---|
-| synthesis | 4 | 3.9 |
-| floorplan | 4 | 3.0 |
-| placement | 5 | 4.3 |
-| clock tree | 1 | 5.2 |
-| routing | 3 | 126.6 |
-| finishing | 3 | 10.1 |
-| all | | 153.2 |
+| synthesis | 4 | 4.2 |
+| floorplan | 4 | 2.7 |
+| placement | 5 | 5.0 |
+| clock tree | 1 | 8.4 |
+| routing | 3 | 106.1 |
+| finishing | 3 | 9.0 |
+| all | | 135.4 |
 
 ## Orientations
 
@@ -35,4 +37,4 @@ The tamper monitor of `block/` was built by `make block` at commit dbad334 on 8 
 
 Of the sensors' 32 sides, 6 abut kit logic, 26 abut fill or decap cells, 0 abut another sensor and 0 abut nothing. The kit logic that abuts a sensor is `sg13g2_buf_4`, `sg13g2_dfrbpq_1`, `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_nor2_1`, `sg13g2_nor4_1`.
 
-The flow places cells only as R0 (DEF N) and MX (DEF FS), so the block exercises each sensor in those two orientations with kit cells on either side. The flips about the vertical axis (MY and R180) and the pairs of cells the block does not hold are left to signoff's abutment check.
+The flow places cells only as R0 (DEF N) and MX (DEF FS), so the block exercises each sensor class in those two orientations, beside the kit cells counted above. The flips about the vertical axis (MY and R180) and the pairs of cells the block does not hold are left to signoff's abutment check.
