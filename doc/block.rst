@@ -58,6 +58,6 @@ Coverage
 Verification
 ------------
 
-``block/testbench/tamper_monitor_tb.v`` runs the boot with the sensors' Verilog models in four cases: a live field arms, a dead sensor (whose ``TEST`` never reaches its flag) stops the boot at its own group, a flag that never clears stops it at the first check, and a hit after arming asserts ``alarm_n`` and holds it. ``tests/block.test`` runs the four cases on the RTL and again on the routed netlist with the kit's Verilog models, whose timing checks are dropped because iverilog cannot read them. The routed netlist must also hold all sixteen sensors.
+``block/testbench/tamper_monitor_tb.v`` runs the boot with the sensors' Verilog models in four cases: a live field arms, a dead sensor (whose ``TEST`` never reaches its flag) stops the boot at its own group, a flag that never clears stops it at the first check, and a hit after arming asserts ``alarm_n`` and holds it. ``tests/block.test`` runs the four cases on the RTL and again on the routed netlist with the kit's Verilog models, whose timing checks are dropped because iverilog cannot read them. The routed netlist must also hold all sixteen sensors. The same file runs ``block/place_sensors.tcl`` on the block's saved floorplan, where two sensor places are checked against positions worked out from the pitch, and a pitch off the site grid, a pitch under two rows, a grid wider than the core and a grid with too few or too many places each stop it. ``tests/coverage.test`` checks the coverage tool on small placements worked out in advance, and on each input it must refuse.
 
 What the block does not hold yet is listed in ``signoff/pending``: the three hardened alarm branches with their clear cells, the voter and the ``ALARM_N`` qualifier, their spacing and repair, the triplicated armed state, and the blind window.
