@@ -48,6 +48,9 @@ block: views
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME must name the flow" >&2; exit 1; }
 	rm -rf build/block
 	mkdir -p $(BLOCK_LOGS)
+	{ echo "commit = $$(git rev-parse --short HEAD 2>/dev/null || echo none)"; \
+		test -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" || echo "changes = uncommitted"; \
+		echo "cores = $$(nproc)"; } > build/block/build.txt
 	/usr/bin/time -f '$(ELAPSED)' -o $(BLOCK_LOGS)/1_0_block_synth.time \
 		$(FLOW) run-yosys RUN_YOSYS_ARGS="-c $(CURDIR)/block/synth.tcl" > $(BLOCK_LOGS)/1_0_block_synth.log 2>&1 \
 		|| { tail -n 40 $(BLOCK_LOGS)/1_0_block_synth.log; exit 1; }
@@ -60,7 +63,7 @@ block: views
 		$(foreach cell,$(CELLS),--lef lef/$(cell).lef) > build/block/coverage.txt
 	cat build/block/coverage.txt
 
-# the block's figures from the last make block, outside CI
+# the block's figures from the last make block, which must have been built from a commit
 block-report:
 	$(TCLSH) block/report.tcl --work build/block --output reports/block.md
 

@@ -18,22 +18,14 @@ proc report::fail {message} {
     return -code error -errorcode {FLARE REPORT} $message
 }
 
-proc report::text {file} {
-    if {![file isfile $file]} {
-        fail "$file: no such file"
-    }
-    set channel [open $file r]
-    set content [read $channel]
-    close $channel
-    return $content
-}
+source [file join [file dirname [file normalize [info script]]] coverage.tcl]
 
 # name = value lines as the coverage measurement prints them
 proc report::figures {file} {
     variable required
     set figures {}
     set number 0
-    foreach line [split [text $file] \n] {
+    foreach line [split [coverage::text $file] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -51,10 +43,34 @@ proc report::figures {file} {
     return $figures
 }
 
+# the commit and cores that make block recorded, refused when the tree had changes
+proc report::build {file} {
+    set record {}
+    foreach line [split [coverage::text $file] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(commit|cores|changes) = (\S+)$} $line -> name value]} {
+            fail "$file: not a build record line: $line"
+        }
+        dict set record $name $value
+    }
+    if {[dict exists $record changes]} {
+        fail "$file: the block was built from a tree with uncommitted changes"
+    }
+    if {![dict exists $record commit] || ![regexp {^[0-9a-f]{7,40}$} [dict get $record commit]]} {
+        fail "$file: no commit"
+    }
+    if {![dict exists $record cores] || ![string is digit -strict [dict get $record cores]]} {
+        fail "$file: no core count"
+    }
+    list [dict get $record commit] [dict get $record cores]
+}
+
 # the flow's own line, e.g. "Elapsed time: 1:02:03.50[h:]min:sec. CPU ..."
 proc report::elapsed {file} {
     set found {}
-    foreach line [split [text $file] \n] {
+    foreach line [split [coverage::text $file] \n] {
         if {[string match "Elapsed time:*" $line]} {
             if {![regexp {^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\.} $line -> hours minutes seconds]} {
                 fail "$file: unreadable time: $line"
@@ -94,7 +110,7 @@ proc report::stage_times {folder} {
 
 # the detailed router's last count
 proc report::violations {file} {
-    set counts [regexp -all -inline -line {Number of violations = (\d+)\.} [text $file]]
+    set counts [regexp -all -inline -line {Number of violations = (\d+)\.} [coverage::text $file]]
     if {[llength $counts] == 0} {
         fail "$file: no violation count"
     }
@@ -105,8 +121,9 @@ proc report::percent {fraction} {
     format %.1f [expr {100.0 * $fraction}]
 }
 
-proc report::write {work output commit cores} {
+proc report::write {work output} {
     set base ihp-sg13g2/tamper_monitor/base
+    lassign [build [file join $work build.txt]] commit cores
     set figures [figures [file join $work coverage.txt]]
     set times [stage_times [file join $work logs $base]]
     set route_violations [violations [file join $work logs $base 5_2_route.log]]
@@ -173,12 +190,7 @@ proc report::main {arguments} {
         }
         dict set options $key $value
     }
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
-        fail "the work tree has uncommitted changes, so the report could not name its commit"
-    }
-    set cores [exec nproc]
-    write [dict get $options --work] [dict get $options --output] $commit $cores
+    write [dict get $options --work] [dict get $options --output]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -53,7 +53,7 @@ Coverage
 
 ``block/coverage.tcl`` reads the final DEF and the LEF files and prints the block's figures as ``name = value`` lines. Coverage is the largest distance, over every placed CORE cell that is not a sensor, from the cell's centre to the centre of the nearest sensor. Fill and decap cells (``CORE SPACER``) are left out. ``make block`` fails when the coverage exceeds ``COVERAGE_MAX_UM`` of ``block/config.mk``, 21.0 um, which is half the diagonal of a grid cell widened by the sensor's offset from the centre of its cell. The tool also gives the die size, the core area, the utilisation of CORE cells with the sensors, each sensor's orientation and what abuts each of its sides.
 
-``make block-report`` writes ``reports/block.md`` from the last ``make block``: the figures, each flow stage's time from the flow's logs, and the orientations the block exercised. It refuses a work tree with uncommitted changes, so the report always names its commit.
+``make block-report`` writes ``reports/block.md`` from the last ``make block``: the figures, each flow stage's time from the flow's logs, and the orientations the block exercised. ``make block`` records the commit it was built from and the core count in ``build/block/build.txt``, and the report refuses a build made from a tree with uncommitted changes, so it always names the commit of the build.
 
 Verification
 ------------

@@ -239,5 +239,36 @@ test block-7.7 {a grid with more places than sensors fails} -body {
     list $code [lindex $lines end]
 } -result {1 {place_sensors: 16 sensors for a 5 by 4 grid}}
 
+# the build record of make block
+proc record {text} {
+    global scratch
+    write_file [file join $scratch build.txt] $text
+    report::build [file join $scratch build.txt]
+}
+
+test block-8.1 {a build record gives its commit and cores} -body {
+    record "commit = 6b6ea04\ncores = 2\n"
+} -result {6b6ea04 2}
+
+test block-8.2 {a build from a changed tree is refused} -body {
+    record "commit = 6b6ea04\nchanges = uncommitted\ncores = 8\n"
+} -returnCodes error -match glob -result {*built from a tree with uncommitted changes}
+
+test block-8.3 {a build outside a checkout is refused} -body {
+    record "commit = none\ncores = 8\n"
+} -returnCodes error -match glob -result {*: no commit}
+
+test block-8.4 {a record without its core count is refused} -body {
+    record "commit = 6b6ea04\n"
+} -returnCodes error -match glob -result {*: no core count}
+
+test block-8.5 {a garbled record line is refused} -body {
+    record "commit = 6b6ea04\ncores: 8\n"
+} -returnCodes error -match glob -result {*: not a build record line: cores: 8}
+
+test block-8.6 {a missing record is refused} -body {
+    report::build [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*none.txt: no such file}
+
 file delete -force $scratch
 cleanupTests
