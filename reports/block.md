@@ -1,6 +1,6 @@
 # Tamper monitor block
 
-The tamper monitor of `block/` was built by `make block` at commit 6b6ea04 on 8 cores, and this page was written from that build by `make block-report`.
+The tamper monitor of `block/` was built by `make block` at commit 797fca6 on 8 cores, and this page was written from that build by `make block-report`.
 
 | Figure | Value |
 |---|---|
@@ -19,13 +19,13 @@ Each stage's time is the sum of the elapsed times that the flow's logs of that s
 
 | Stage | Logs | Elapsed (s) |
 |---|---|---|
-| synthesis | 4 | 4.2 |
-| floorplan | 4 | 2.7 |
-| placement | 5 | 5.0 |
-| clock tree | 1 | 8.4 |
-| routing | 3 | 106.1 |
-| finishing | 3 | 9.0 |
-| all | | 135.4 |
+| synthesis | 4 | 4.8 |
+| floorplan | 4 | 2.9 |
+| placement | 5 | 4.7 |
+| clock tree | 1 | 7.1 |
+| routing | 3 | 131.6 |
+| finishing | 3 | 8.2 |
+| all | | 159.3 |
 
 ## Orientations
 
