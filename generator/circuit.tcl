@@ -31,6 +31,12 @@ namespace eval flare::circuit {
             stages {{s1 Q QB} {s2 QB Q}}
             ports {{Q output} {QB output} {VDD inout} {VSS inout}}
         }
+        alarm {
+            stages {{first {SET | store & CLR_N} store_n} {second store_n store} {output store_n Q}}
+            ports {{SET input} {CLR_N input} {Q output} {VDD inout} {VSS inout}}
+            nets {store store_n}
+            skewed first
+        }
     }
 
     # island estimate in nm before any layout: the row template's island height,
@@ -282,13 +288,14 @@ proc flare::circuit::harden {expression inputs output variant sizes {prefix {}}}
     set rail [dict get $sizes rail]
     set isolated [dict get $sizes isolated]
     set minimum 130
+    set p_length [expr {[dict exists $sizes p_l] ? [dict get $sizes p_l] : $minimum}]
 
     # rail devices, whose drains see the field
-    set p1 [network $tree p P1 $prefix $kp VDD VDD [expr {$rail * [dict get $unit p]}] $minimum]
+    set p1 [network $tree p P1 $prefix $kp VDD VDD [expr {$rail * [dict get $unit p]}] $p_length]
     set n1 [network $tree n N1 $prefix $kn VSS VSS [expr {$rail * [dict get $unit n]}] $minimum]
 
     # isolated pull-up and its shunt in the kp island
-    set p2 [network $tree p P2 $prefix $output $kp $kp [expr {$isolated * [dict get $unit p]}] $minimum]
+    set p2 [network $tree p P2 $prefix $output $kp $kp [expr {$isolated * [dict get $unit p]}] $p_length]
     set shunt_p [device M[name $prefix PS] p $output VSS $kp [dict get $sizes shunt_w] [dict get $sizes shunt_l] $kp]
     set devices [concat $p1 $p2 [list $shunt_p] $n1]
     set islands [list [island $kp nwell [concat $p2 [list $shunt_p]]]]
@@ -369,25 +376,36 @@ proc flare::circuit::hardened_triple {params} {
     hardened $params triple
 }
 
-proc flare::circuit::hardened {params variant} {
+# the drawn hardened cells, triple-well
+proc flare::circuit::hardened {params {variant triple}} {
     variable hardened_circuits
     set circuit [dict get $params circuit]
+    set entry [dict get $hardened_circuits $circuit]
     set sizes [dict filter $params key rail isolated shunt_w shunt_l pass_w n_shunt_w n_shunt_l]
     set inputs {}
-    foreach port [dict get $hardened_circuits $circuit ports] {
+    foreach port [dict get $entry ports] {
         if {[lindex $port 0] ni {VDD VSS}} {
             lappend inputs [lindex $port 0]
         }
     }
+    if {[dict exists $entry nets]} {
+        lappend inputs {*}[dict get $entry nets]
+    }
     set devices {}
     set islands {}
-    foreach stage [dict get $hardened_circuits $circuit stages] {
+    foreach stage [dict get $entry stages] {
         lassign $stage prefix expression output
-        set gate [harden $expression $inputs $output $variant $sizes $prefix]
+        set stage_sizes $sizes
+
+        # the stage that must power up low gets longer p devices
+        if {[dict exists $entry skewed] && [dict get $entry skewed] eq $prefix} {
+            dict set stage_sizes p_l [dict get $params skew_l]
+        }
+        set gate [harden $expression $inputs $output $variant $stage_sizes $prefix]
         lappend devices {*}[dict get $gate devices]
         lappend islands {*}[dict get $gate islands]
     }
     dict create cell [dict get $params cell] \
-        ports [dict get $hardened_circuits $circuit ports] \
+        ports [dict get $entry ports] \
         devices $devices islands $islands
 }

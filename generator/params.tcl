@@ -36,6 +36,19 @@ namespace eval flare::params {
             n_shunt_w wide
             n_shunt_l length
         }
+        hardened {
+            cell      cell
+            family    family
+            kit       kit
+            circuit   circuit
+            rail      factor
+            isolated  factor
+            shunt_w   wide
+            shunt_l   length
+            n_shunt_w wide
+            n_shunt_l length
+            skew_l    length
+        }
     }
 
     variable kit ihp-sg13g2
@@ -51,7 +64,7 @@ namespace eval flare::params {
     variable stage_range {2 30}
 
     # hardened circuits, and device widths in units of sg13g2_inv_1's
-    variable circuits {inverter majority loop}
+    variable circuits {inverter majority loop alarm}
     variable factor_range {1 4}
 }
 

@@ -283,7 +283,7 @@ test params-6.3 {the kit nokit is rejected} -body {
 
 test params-6.4 {an unknown family is rejected} -body {
     flare::params::read [variant family detector]
-} -returnCodes error -result [rejection family detector "not a known family (sensor, hardened_bulk, hardened_triple)"]
+} -returnCodes error -result [rejection family detector "not a known family (sensor, hardened_bulk, hardened_triple, hardened)"]
 
 test params-6.5 {an unknown latch preset is rejected} -body {
     flare::params::read [variant latch fast]
@@ -359,7 +359,7 @@ test params-8.7 {a pass device of 10 um is accepted and 10.005 um is not} -body 
 
 test params-8.8 {an unknown circuit is refused} -body {
     flare::params::read [hardened circuit nand2]
-} -returnCodes error -result [hardened_rejection circuit nand2 "not a hardened circuit (inverter, majority, loop)"]
+} -returnCodes error -result [hardened_rejection circuit nand2 "not a hardened circuit (inverter, majority, loop, alarm)"]
 
 test params-8.9 {the well shunt of the triple-well family is unknown to the bulk family} -body {
     flare::params::read [hardened n_shunt_w 0.74]
