@@ -1,5 +1,6 @@
 PARAMS := $(sort $(wildcard params/*.tcl))
 CELLS := $(basename $(notdir $(PARAMS)))
+SENSORS := $(filter flare_sensor_%,$(CELLS))
 
 # hardened study circuits, schematics only until the study settles them
 HARDENED := $(sort $(wildcard params/hardened/*.tcl))
@@ -29,7 +30,7 @@ extract: views
 	$(STAGE) $(SIGNOFF) extract signoff/flare.toml $(CELLS)
 
 characterise: extract
-	$(STAGE) $(TCLSH) characterise/characterise.tcl $(CELLS)
+	$(STAGE) $(TCLSH) characterise/characterise.tcl $(SENSORS)
 
 # the kit's reference cells, extracted as the sensors are
 kit-cells:

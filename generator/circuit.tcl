@@ -36,6 +36,7 @@ namespace eval flare::circuit {
             ports {{SET input} {CLR_N input} {Q output} {VDD inout} {VSS inout}}
             nets {store store_n}
             skewed first
+            shared {first second}
         }
     }
 

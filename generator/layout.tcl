@@ -395,10 +395,13 @@ proc flare::layout::micron {nm} {
 }
 
 proc flare::layout::paint_order {} {
-    list nwell psd nsd ndiff pdiff poly m1 m2 ndiffc pdiffc pc psc nsc v1
+    list dnwell nwell pwell psd nsd ndiff pdiff poly m1 m2 ndiffc pdiffc pc psc nsc v1
 }
 
-proc flare::layout::paint {cell width ports} {
+proc flare::layout::paint {cell width ports {height {}}} {
+    if {$height eq ""} {
+        set height [rule row_height]
+    }
     variable shapes
     variable labels
     foreach type [paint_order] {
@@ -441,7 +444,7 @@ proc flare::layout::paint {cell width ports} {
         }
     }
 
-    magic::box 0um 0um [micron $width] [micron [rule row_height]]
+    magic::box 0um 0um [micron $width] [micron $height]
     magic::property FIXED_BBOX [magic::box values]
     magic::property LEFclass CORE
     magic::property LEFsite CoreSite

@@ -99,17 +99,18 @@ proc flare::lef::pin_form {file pin block} {
                     fail "$file: cannot read '[string trim $line]' in pin $pin"
                 }
                 number $file $value
-                if {[llength $layers] != 1} {
-                    fail "$file: pin $pin has its antenna area on [llength $layers] layers, not one"
+                # a hardened cell's pin also holds its Metal2 tracks; the area goes on the pin's Metal1
+                if {"Metal1" ni $layers} {
+                    fail "$file: pin $pin has its antenna area but no Metal1"
                 }
                 if {$kind eq "ANTENNAGATEAREA"} {
                     if {!$model} {
                         lappend out "    ANTENNAMODEL OXIDE1 ;"
                         set model 1
                     }
-                    lappend out "      ANTENNAGATEAREA $value LAYER [lindex $layers 0] ;"
+                    lappend out "      ANTENNAGATEAREA $value LAYER Metal1 ;"
                 } else {
-                    lappend out "    ANTENNADIFFAREA $value LAYER [lindex $layers 0] ;"
+                    lappend out "    ANTENNADIFFAREA $value LAYER Metal1 ;"
                 }
             }
             default {

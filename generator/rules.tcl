@@ -40,6 +40,26 @@ namespace eval flare::rules {
         via1_end        45    V1.c1
         m2_width        200   M2.a
         via1_pad        430   {M1.d over a via's Metal1}
+        via1_land_end   145   {V1.c1 on a strap's via}
+        double_height   7560  {two CoreSite rows}
+        nwell_enclosure 310   NW.c
+        ntap_enclosure  240   NW.e
+        ptap_nwell      310   NW.d
+        nwell_space     620   NW.b
+        island_space    1800  NW.b1
+        buried_space    1500  NBL.b
+        buried_nets     3200  NBL.c
+        buried_nwell    2200  NBL.d
+        buried_nactiv   1000  NBL.e
+        buried_pactiv   500   NBL.f
+        buried_activ    1240  nmosi.b
+        ring_activ      390   nmosi.c
+        ring_width      620   nmosi.d
+        latchup         20000 LU.b
+        kit_nwell_side  300   {sg13g2_dlhq_1 NWell past its side}
+        kit_nwell_low   1595  {sg13g2_dlhq_1 NWell above its VSS edge}
+        kit_nwell_over  390   {sg13g2_inv_1 NWell past its VDD edge}
+        kit_nactiv_side 110   {sg13g2_o21ai_1 N+ Activ from its side}
     }
 
     # cont_gate is Cnt.f plus room for a contact pad beside a narrower channel, so the pad
@@ -51,6 +71,8 @@ namespace eval flare::rules {
     # nmos_base keeps the n gates pSD.j from the substrate tie's pSD, and pmos_base keeps the
     # p gates pSD.i inside the pSD that stops short of the NWell tie. band_width is the widest
     # device a band holds with the gate contact tracks clear of it.
+    # The kit_* numbers are the reach of the worst kit cell beside a cell, which the
+    # hardened cells keep their islands and nBuLay away from.
     # via1_landing is the Metal1 square that holds a Via1 with its V1.c1 end enclosure in
     # either direction, and every signal pin must offer one. pin_width is the kit's 315 nm
     # input pin rounded up to an even number of 5 nm steps, so that a pin centres on a contact.

@@ -119,11 +119,16 @@ test lef-2.5 "an antenna line of another form fails" -body {
     lindex [failure {flare::lef::form magic.lef $text}] 2
 } -result {magic.lef: cannot read 'ANTENNADIFFAREA 0.425500 LAYER Metal1 ;' in pin FLAG}
 
-test lef-2.6 "antenna area on a pin of two layers fails" -body {
+test lef-2.6 "antenna area of a pin on two layers goes on its Metal1" -body {
     set text [string map [list "    END\n  END TEST" \
         "      LAYER Metal2 ;\n        RECT 0.930 1.660 1.250 2.180 ;\n    END\n  END TEST"] $::magic]
+    regexp -inline {ANTENNAGATEAREA [0-9.]+ LAYER \S+} [flare::lef::form magic.lef $text]
+} -result {{ANTENNAGATEAREA 0.039000 LAYER Metal1}}
+
+test lef-2.6.1 "antenna area on a pin without Metal1 fails" -body {
+    set text [string map [list "      LAYER Metal1 ;\n        RECT 0.930" "      LAYER Metal2 ;\n        RECT 0.930"] $::magic]
     lindex [failure {flare::lef::form magic.lef $text}] 2
-} -result {magic.lef: pin TEST has its antenna area on 2 layers, not one}
+} -result {magic.lef: pin TEST has its antenna area but no Metal1}
 
 test lef-2.7 "antenna area outside a pin fails" -body {
     set text [string map [list "  SITE CoreSite ;\n" "  SITE CoreSite ;\n    ANTENNAGATEAREA 0.039000 ;\n"] $::magic]

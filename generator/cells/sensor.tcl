@@ -252,3 +252,7 @@ proc flare::cells::sensor::draw {params circuit} {
 
     return $width
 }
+
+proc flare::cells::sensor::height {} {
+    flare::rules::get row_height
+}
