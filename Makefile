@@ -2,6 +2,10 @@ PARAMS := $(sort $(wildcard params/*.tcl))
 CELLS := $(basename $(notdir $(PARAMS)))
 SENSORS := $(filter flare_sensor_%,$(CELLS))
 
+# the double-height cells of the hardened family, and their abutment arrays
+HARDENED_CELLS := $(basename $(notdir $(shell grep -l '^family *hardened$$' $(PARAMS))))
+PYTHON_EXE ?= python3
+
 # hardened study circuits, schematics only until the study settles them
 HARDENED := $(sort $(wildcard params/hardened/*.tcl))
 TCLSH ?= tclsh
@@ -19,7 +23,7 @@ COVERAGE_MAX := $(shell sed -n 's/^export COVERAGE_MAX_UM *= *//p' block/config.
 STAGE = /usr/bin/time -f 'make: $@ took %e s'
 ELAPSED := Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB.
 
-.PHONY: all views extract characterise kit-cells update-views block block-report test signoff check sensor-margin spread-study kit-comparison hardened-study clean
+.PHONY: all views extract characterise kit-cells update-views arrays wells arrays-drc block block-report test signoff check sensor-margin spread-study kit-comparison hardened-study clean
 
 all: views extract characterise
 
@@ -31,6 +35,19 @@ extract: views
 
 characterise: extract
 	$(STAGE) $(TCLSH) characterise/characterise.tcl $(SENSORS)
+
+arrays: views
+	rm -rf build/arrays
+	$(foreach cell,$(HARDENED_CELLS),$(PYTHON_EXE) generator/arrays.py --cell $(cell) --gds build/gds/$(cell).gds \
+		--sensors build/gds --out build/arrays > /dev/null && ) true
+
+# the written well rules, which the kit's deck cannot judge across a transistor
+wells: arrays
+	$(STAGE) $(TCLSH) checks/wells.tcl $(foreach cell,$(HARDENED_CELLS),build/gds/$(cell).gds) build/arrays/*.gds
+
+# the kit's deck on the arrays
+arrays-drc: arrays
+	$(STAGE) $(SIGNOFF) run signoff/arrays.toml --only drc
 
 # the kit's reference cells, extracted as the sensors are
 kit-cells:
@@ -74,7 +91,7 @@ test: extract kit-cells block
 signoff: characterise block
 	$(STAGE) $(SIGNOFF) run signoff/flare.toml
 
-check: test signoff
+check: test wells arrays-drc signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -13,7 +13,7 @@ namespace eval flare::cells::hardened {
         nwell_top   7950
         ntap        {7410 7710}
         ptap        {3630 3930}
-        ns_gate     300
+        ns_gate     370
         tie_height  600
         ptap_width  480
     }
@@ -324,6 +324,20 @@ proc flare::cells::hardened::tie_cuts {type x bottom top} {
     list $x $low $high
 }
 
+# Tie cuts on the site grid, as the kit's cells place them, so that the cuts of
+# two rows sharing a rail land on one another.
+proc flare::cells::hardened::grid_cuts {type x0 x1 y0 y1} {
+    namespace path ::flare::layout
+    set cut [rule cont]
+    set pitch [rule tie_pitch]
+    set offset [rule tie_offset]
+    set first [expr {$x0 + [rule activ_cont] - $offset}]
+    set x [expr {(($first + $pitch - 1) / $pitch) * $pitch + $offset}]
+    for {} {$x + $cut + [rule activ_cont] <= $x1} {incr x $pitch} {
+        rect $type $x [expr {$y0 + [rule activ_cont]}] [expr {$x + $cut}] [expr {$y1 - [rule activ_cont]}]
+    }
+}
+
 # poly of a gate position over its bands, and a column to its contact height
 proc flare::cells::hardened::draw_gate {x element bands {contact {}}} {
     namespace path ::flare::layout
@@ -541,22 +555,6 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
     set tie_x [expr {$tie_left + [rule activ_cont]}]
     lappend straps_island [list $kp {*}[tie_cuts nsc $tie_x $tie_bottom [level lower_top]]]
 
-    # upper NWell with its tie under the VDD rail
-    set p1_bottom [level p1_top]
-    foreach item $shared {
-        if {[lindex $item 0] eq "gate"} {
-            set p1_bottom [expr {min($p1_bottom, [level p1_top] - [dict get [lindex $item 1] p1 width])}]
-        }
-    }
-    set well_left [expr {$activ_left - [rule nwell_enclosure]}]
-    set well_right [expr {$shared_right + [rule nwell_enclosure]}]
-    rect nwell $well_left [level nwell_base] $well_right [level nwell_top]
-    lassign [level ntap] y0 y1
-    rect nsd [expr {$well_left + [rule ntap_enclosure]}] $y0 [expr {$well_right - [rule ntap_enclosure]}] $y1
-    for {set x [expr {$well_left + [rule ntap_enclosure] + [rule activ_cont]}]} {$x + $cut + [rule activ_cont] <= $well_right - [rule ntap_enclosure]} {incr x [rule tie_pitch]} {
-        rect nsc $x [expr {$y0 + [rule activ_cont]}] [expr {$x + $cut}] [expr {$y1 - [rule activ_cont]}]
-    }
-
     # rails reached by the source straps
     set top [rule double_height]
     foreach strap $straps_p1 {
@@ -703,6 +701,7 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
     dict create terminals $terminals \
         island [list $island_left $island_right] \
         buried [list $buried_left $buried_right] \
+        rows [list $buried_bottom $buried_top] \
         hole [list $hole_left $hole_right] \
         output [list $output [expr {($cross_left + $spine) / 2}] $y_out]
 }
@@ -847,6 +846,19 @@ proc flare::cells::hardened::draw {params circuit} {
     set width [expr {(($right + $site - 1) / $site) * $site}]
     lappend ties [list [expr {$buried_right + [rule buried_pactiv]}] $width]
 
+    # The two VDD rails meet on Metal2 in the right margin, which no track
+    # reaches, so the kit's deck sees one VDD on the cell's own.
+    # Its ends pass the vias along the column, not across, to keep M2.b from a
+    # copy one site along in the next row.
+    set strap [expr {$buried_right + [rule buried_pactiv] + [rule via1_pad] / 2}]
+    set half [expr {[rule via1] / 2}]
+    set end [expr {$half + [rule via1_end]}]
+    set strap_half [expr {[rule m2_width] / 2}]
+    rect m2 [expr {$strap - $strap_half}] -$end [expr {$strap + $strap_half}] [expr {[rule double_height] + $end}]
+    foreach y [list 0 [rule double_height]] {
+        rect v1 [expr {$strap - $half}] [expr {$y - $half}] [expr {$strap + $half}] [expr {$y + $half}]
+    }
+
     # input tracks
     dict for {net xs} $terminals {
         if {[llength $xs] > 1} {
@@ -892,10 +904,15 @@ proc flare::cells::hardened::draw {params circuit} {
     foreach tie $ties {
         lassign $tie x0 x1
         rect psd $x0 $y0 $x1 $y1
-        for {set x [expr {$x0 + [rule tie_offset]}]} {$x + $cut + [rule activ_cont] <= $x1} {incr x [rule tie_pitch]} {
-            rect psc $x [expr {$y0 + [rule activ_cont]}] [expr {$x + $cut}] [expr {$y1 - [rule activ_cont]}]
-        }
+        grid_cuts psc $x0 $x1 $y0 $y1
     }
+    # upper NWell across the cell as in a kit row, tied under the VDD rail on the site grid
+    set over [rule nwell_overhang]
+    rect nwell -$over [level nwell_base] [expr {$width + $over}] [level nwell_top]
+    lassign [level ntap] y0 y1
+    rect nsd 0 $y0 $width $y1
+    grid_cuts nsc 0 $width $y0 $y1
+
     label VDD m1 0 -$rail $width $rail power
     label VDD m1 0 [expr {$top - $rail}] $width [expr {$top + $rail}] power
     label VSS m1 0 [expr {$middle - $rail}] $width [expr {$middle + $rail}] ground
