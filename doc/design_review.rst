@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's own table of the design review. It enters every finding with its failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Where no such test or run exists yet, the finding is carried by its rows in ``signoff/pending``, which are named by their keys until the covering test or run lands. A row named without a key is met in ``signoff run signoff/flare.toml``. Only the three sensor cells are built so far, so most findings are still carried by pending rows.
+This is the project's own table of the design review. It enters every finding with its failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Where no such test or run exists yet, the finding is carried by its rows in ``signoff/pending``, which are named by their keys until the covering test or run lands. A row named without a key is met in ``signoff run signoff/flare.toml``. The three sensor cells and the alarm latch are built so far, so most findings are still carried by pending rows.
 
 Findings
 --------
@@ -19,7 +19,7 @@ Findings
      - The bulk hardened stage is soft with its output low. P4 passes a low only below threshold, and the always-on shunt PS carries a hit on P1 to ``Y``. A hit on the drain of P1 upsets ``Y`` at 15.9 fC (typ), 9.4 fC (slow) and 7.1 fC at -40 C, against 126 fC and 71 fC for ``sg13g2_inv_1`` at typ and slow. P4's source on ``Y`` upsets at 27.6 fC and 16.1 fC. A loop of two bulk stages flips at 27.7 fC and 20.0 fC, against 44.7 fC and 27.2 fC for ``sg13g2_dlhr_1``. At 1 pC the node KP reaches 2.2 V and turns P2 on.
      - serious
      - The transform gains a triple-well variant. Each hardened cell is settled on its schematic in both variants against its kit reference before layout. The bulk inverter stays as the reproduction of the circuit of A Digital CMOS Design Technique for SEU Hardening, Section III.C. The hardening rows bind at a ratio of 1.5 and print 2.0 as a stretch.
-     - The generator's transform builds both variants, and the hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) simulates the inverter, the inverting majority and the two-stage loop in each on their schematics at typ, slow and cold, every reverse-biased junction in every state, against ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``sg13g2_buf_1``, ``sg13g2_dlhr_1`` and a majority of kit cells. The bulk inverter is the softer variant at every corner and falls to 18.0 fC at cold against 64.1 fC for ``sg13g2_inv_1``, so the finding holds, although the study's bulk inverter needs 47 fC at typ where the review saw 15.9 fC. The review's sizes, loads and junction lists are not recorded, so the difference is not explained. The study chooses the triple-well variant for ``flare_voter_1``, ``flare_alarm_1`` and ``flare_clear_1`` and expects each to meet its hardening row. ``tests/transform.test`` checks the transform's devices and connections. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening``, ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, because no hardened cell is built.
+     - The generator's transform builds both variants, and the hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) simulates the inverter, the inverting majority and the two-stage loop in each on their schematics at typ, slow and cold, every reverse-biased junction in every state, against ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``sg13g2_buf_1``, ``sg13g2_dlhr_1`` and a majority of kit cells. The bulk inverter is the softer variant at every corner and falls to 18.0 fC at cold against 64.1 fC for ``sg13g2_inv_1``, so the finding holds, although the study's bulk inverter needs 47 fC at typ where the review saw 15.9 fC. The review's sizes, loads and junction lists are not recorded, so the difference is not explained. The study chooses the triple-well variant for ``flare_voter_1``, ``flare_alarm_1`` and ``flare_clear_1`` and expects each to meet its hardening row. ``tests/transform.test`` checks the transform's devices and connections. ``flare_alarm_1`` is drawn in the triple-well variant (Hardened cells). Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``, because no hardened cell has been hit yet and the voter and the clear cell are not built.
    * - 2
      - One hit on a single shared clear cell erases a real alarm. A 1 pC hit on its output stage keeps ``CLR`` active for 2.7 ns (typ) and 3.6 ns (slow), which clears every flag and all three latches. A voter that idles low turns a 1 pC hit on its KP island into ``ALARM_N`` low for 2.0 ns to 2.5 ns.
      - serious
@@ -34,7 +34,7 @@ Findings
      - Islands under the VDD rail break rule NW.b1. The kit's NWell reaches 0.39 um past the cell top, so a flipped kit row above places VDD NWell in this row from y = 3.39 um. An island there merges with it and shorts its net to VDD.
      - serious
      - Islands lie between y = 0.39 um and 1.59 um, with no NWell of the cell above them and the NMOS devices of the column above the island. The rule is kept in ``generator/rules.tcl``. A hardened inverter is expected to be several times the width of ``sg13g2_inv_2``.
-     - The sensors have no islands, and signoff's abutment check passes for them in every flip. The island rule enters ``generator/rules.tcl`` with the first cell that draws islands, so the flipped-row case in ``tests/cases/`` stands under ``cells:flare_alarm_1``, ``cells:flare_voter_1`` and ``cells:flare_clear_1``. The routed check passes on the block of sensors and kit logic, which holds no hardened cell yet.
+     - The double-height form of the later review replaced this placement (Hardened cells). Its islands keep NW.b1 (``island_space`` in ``generator/rules.tcl``) from the upper NWell and from the worst kit NWell beside and above. ``make wells`` runs the well-spacing check on ``flare_alarm_1`` and its 58 abutment arrays, among them kit rows above (flipped) and below and copies of the cell stacked in every flip, and fails ``make check`` when a rule is under its value. signoff's abutment check passes for the sensors in every flip and misjudges the double-height cell (``flare:abutment:rows_7.56um/*``). The routed check passes on the block of sensors and kit logic, which holds no hardened cell yet (``flare:routed:uses/flare_alarm_1``).
    * - 5
      - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
      - serious
@@ -286,3 +286,76 @@ The mirror mode of the restore devices, the length of the n restore devices and 
      - ``injection::simulate`` in ``benches/injection.tcl``, ``make spread-study``
 
 Cases that held in the review: every string junction flagged at its class maximum at every corner, the three classes kept their windows over 30 samples at typ, the bias branch still drew 49 nA at the cold corner and 0.90 V, where s1 needed 1.33 fC, supply steps of 10 % raised no flag, also on 30 samples of s1, a ``TEST`` pulse of 100 ps set every cell, and a clear held against ``TEST``.
+
+
+Review of the hardened cells
+----------------------------
+
+The change that gave the hardened cells their physical form (the double-height row cell, its well rules, the well faults, the block's placement of hardened cells, and CI on two cores) was reviewed by one reviewer given only the requirements and the plan. The reviewer read the plan, the kit's deck and rule values and the ``sg13g2_dfrbp_1`` netlist, scanned the NWell and Activ extents of the kit's cells, ran the kit's deck on a three-case probe and ran ngspice hits on ``sg13g2_inv_1`` driving ``REQ``. Those runs are not kept in the project, so their figures name no run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 11
+     - The CI budget does not fit 60 minutes on two cores. At about 1 core-second a transient, caps of 12,000 bench and 4,000 characterisation transients need about 130 minutes on two cores before views, tests and the block.
+     - serious
+     - CI must end within 60 minutes on eight cores and 100 on two. The caps become 6,000 bench and 5,000 characterisation transients, and the stage budgets are given in two-core minutes.
+     - Every bench prints its transient count, and every landing gives its CI time on eight and on two cores. The last landing before the hardened cells took 931 s on eight cores (commit 797fca6) and 2258 s on two (commit 99f620f).
+   * - 12
+     - One hit clears all three latches through a shared ``REQ``. A hit on the kit inverter that drives ``REQ`` into 40 fF keeps it high for 1.28 ns (typ) and 1.70 ns (slow) at 1 pC and 2.64 ns at slow at 10 pC, so a filter of 2.0 ns passes all three clear cells at once.
+     - serious
+     - Each clear cell takes its own copy of the triplicated register as its ``REQ``, with no shared driver, and the filter time stays above 2.7 ns at every corner.
+     - ``flare:spec:path_errors``, ``flare:spec:clear_filter``, and ``block:boot_self_test`` for the register that is still single
+   * - 13
+     - The three-path clear cell gives two clear pulses. With delays d and 2d, ``CLR_N`` is low on [d, T] and again on [2d, T + d] for every request T between d and 2d, and the second pulse erases an alarm raised between them.
+     - serious
+     - The clear cell becomes ``CLR_N = !(REQ & REQ_d)``, one pulse from d to T.
+     - ``flare:spec:clear_single_pulse``, ``flare:spec:clear_filter``, ``cells:flare_clear_1``, ``faults:clear_path_short``
+   * - 14
+     - Neither the kit's deck nor the planned check sees NBL.e or NBL.f. An N+ Activ 0.70 um from ``nBuLay`` is flagged alone but not once Metal1 joins it to ``VDD`` through a channel, and an ``nBuLay`` 0.5 um from the side beside ``sg13g2_o21ai_1`` would pass cells, arrays and block.
+     - serious
+     - The well-spacing check measures NBL.e and NBL.f with the channels cut, distances to neighbours come from the worst kit cell, and the fault ``nbulay_edge`` plants the case.
+     - ``checks/well_spacing.py`` in ``make wells`` on the cell and its arrays, and ``tests/well_spacing.test``, where a well and an N+ Activ joined only through a transistor read as two nets and are flagged. The faults ``nbulay_edge`` (NBL.e 0.610 um beside ``sg13g2_o21ai_1``) and ``island_merge`` fail ``make wells`` in signoff's faults check.
+   * - 15
+     - The boot self-test cannot fail, because every flag powers up set and a dead sensor reads high at a self-test held before any clear.
+     - serious
+     - The boot sequence is power-up, clear, a self-test in which each flag must be seen rising from clear, then the arming clear.
+     - ``tests/block.test`` (block-1.2 and block-2.2: a sensor whose flag never rises stops the boot, on the RTL and on the routed netlist)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Minor finding
+     - Fix
+     - Test, run or pending row
+   * - The ``island_merge`` fault targeted a unit test on fixtures, which cannot fail, and no row carries the well-spacing figure.
+     - Both well faults target the check on the rebuilt cells and arrays in ``make check``.
+     - the ``[[fault]]`` entries ``island_merge`` and ``nbulay_edge``, whose command is ``make wells``
+   * - NBL.b is a rule within one net, which the deck already checks, not one between different nets.
+     - The check reports NBL.b within one net, the generated ``nBuLay`` included.
+     - ``tests/well_spacing.test``
+   * - The template's kit NWell is that of ``sg13g2_inv_1``, but ``sg13g2_dlhq_1`` and ``sg13g2_slgcp_1`` reach 0.30 um past the side and ``sg13g2_dlhq_1`` starts at y = 1.595 um.
+     - Distances to neighbours come from the worst kit cell.
+     - ``kit_nwell_side``, ``kit_nwell_low`` and ``kit_nactiv_side`` in ``generator/rules.tcl``. A scan of every kit cell's GDS for the arrays found no NWell past 0.30 um, none lower than 1.595 um, and no N+ Activ nearer a side than 0.11 um. The arrays place ``sg13g2_dlhq_1``, ``sg13g2_slgcp_1`` and ``sg13g2_o21ai_1`` beside the cell in both orientations.
+   * - A shared ``nBuLay`` for the loop and the output stage contradicts the rule that no diffusion joins the two sides, and the bench models an ``nBuLay`` as one ideal node.
+     - The output stage has an ``nBuLay`` of its own, at least 1.5 um from the loop's.
+     - ``flare_alarm_1`` as drawn (Hardened cells, Form). The back-generation bench that models each ``nBuLay`` as its own node is ``flare:spec:alarm_backgen``.
+   * - The first clear cell also clears every flag, so a hit on it leaves a standing alarm held by the latches alone.
+     - Stated in the events of the alarm path.
+     - ``flare:spec:path_errors``
+   * - The hardening rows compare with unit-drive kit cells and can pass on size alone.
+     - Each hardened cell's report also gives the kit cell of nearest area or drive.
+     - ``flare:spec:alarm_hardening``, ``flare:spec:voter_hardening``, ``flare:spec:clear_hardening``
+   * - The customer names the bulk n-well inverter for the alarm path, and the plan builds triple-well.
+     - The departure is stated with the study's figures, and the bulk inverter is built as a library cell.
+     - Hardened stage; the bulk inverter of a later release stands under ``flare:spec:hardened_swing``
+   * - A latch upset in the cleared state stays until the next clear, so two hits at any interval give a false alarm.
+     - Carried by the latch repair rule.
+     - ``block:latch_repair``

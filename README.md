@@ -9,14 +9,15 @@ odal-flare is a library of laser and charge-injection tamper sensor cells for th
 | `flare_sensor_s1` | `TEST`, `CLR_N` | `FLAG` | most sensitive class |
 | `flare_sensor_s2` | `TEST`, `CLR_N` | `FLAG` | middle class |
 | `flare_sensor_s3` | `TEST`, `CLR_N` | `FLAG` | least sensitive class |
+| `flare_alarm_1` | `SET`, `CLR_N` | `Q` | hardened set-dominant alarm latch, double height |
 
-`FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties.
+`FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. `Q` of the alarm latch powers up set, and `SET` dominates `CLR_N`. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties. The sensors are 3.78 um row cells; the alarm latch is 7.56 um tall, with `VDD` at both edges and `VSS` in the middle.
 
-Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst` and is not built yet. Its hardened stage is settled on schematics first: the generator's hardening transform writes an inverter, an inverting majority and a two-stage loop in the bulk and triple-well variants from the parameter sets under `params/hardened/`, as schematics only, and `doc/hardened_stage.rst` describes them.
+Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst`. Its hardened stage was settled on schematics first: the generator's hardening transform writes an inverter, an inverting majority and a two-stage loop in the bulk and triple-well variants from the parameter sets under `params/hardened/`, as schematics only, and `doc/hardened_stage.rst` describes them. The alarm latch is the first hardened cell drawn. `doc/hardened_cells.rst` describes the double-height triple-well form, the latch, the project's well-spacing check (`checks/well_spacing.py`) and the abutment arrays (`generator/arrays.py`, judged through `signoff/arrays.toml`).
 
 ## Timing and power views
 
-The characteriser under `characterise/` simulates each extracted cell in ngspice at the three corners of the specification and writes `lib/flare_typ_1p20V_25C.lib`, `lib/flare_slow_1p08V_125C.lib` and `lib/flare_cold_1p08V_m40C.lib`. They hold delay and slew tables on the kit's grid, pin capacitance, internal energy, leakage by state, and the `TEST` and `CLR_N` pulse widths and removal. The Verilog models take their `specify` delays from the typical Liberty. `doc/characterisation.rst` describes the method, and `reports/kit_comparison.md` sets each class beside the kit's reference cells.
+The characteriser under `characterise/` simulates each extracted sensor in ngspice at the three corners of the specification and writes `lib/flare_typ_1p20V_25C.lib`, `lib/flare_slow_1p08V_125C.lib` and `lib/flare_cold_1p08V_m40C.lib`. They hold delay and slew tables on the kit's grid, pin capacitance, internal energy, leakage by state, and the `TEST` and `CLR_N` pulse widths and removal. The Verilog models take their `specify` delays from the typical Liberty. `doc/characterisation.rst` describes the method, and `reports/kit_comparison.md` sets each class beside the kit's reference cells.
 
 ## Benches
 
@@ -31,10 +32,13 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 | Command | What it does |
 |---|---|
 | `make` | builds the library: views from the parameter sets, the extracted netlists and the Liberty |
-| `make check` | builds the block, runs the unit tests and the whole sign-off, and prints the open items |
+| `make check` | builds the block, runs the unit tests, the well-spacing check, the arrays' DRC and the whole sign-off, and prints the open items |
+| `make arrays` | writes the abutment arrays of every hardened cell to `build/arrays/` |
+| `make wells` | runs the well-spacing check on every hardened cell and its arrays |
+| `make arrays-drc` | runs the kit's DRC deck on the arrays through `signoff run signoff/arrays.toml --only drc` |
 | `make block` | builds the tamper monitor through the flow into `build/block/` and measures its sensor coverage |
 | `make block-report` | writes `reports/block.md` from the last `make block` |
-| `make characterise` | writes the Liberty of every cell to `build/lib/` |
+| `make characterise` | writes the Liberty of every sensor to `build/lib/`; the alarm latch has none yet |
 | `make update-views` | copies the built Liberty over the committed one, then the schematics, symbols, LEF and Verilog built from it |
 | `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
 | `make spread-study` | writes `reports/threshold_spread.md`, the mismatch spread of one class over its size points |
