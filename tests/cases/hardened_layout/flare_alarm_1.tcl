@@ -1,0 +1,11 @@
+cell      flare_alarm_1
+family    hardened
+kit       ihp-sg13g2
+circuit   alarm
+rail      3
+isolated  2
+shunt_w   1.12
+shunt_l   0.13
+n_shunt_w 0.74
+n_shunt_l 0.13
+skew_l    0.135
