@@ -5,6 +5,7 @@ SENSORS := $(filter flare_sensor_%,$(CELLS))
 # the double-height cells of the hardened family, and their abutment arrays
 HARDENED_CELLS := $(basename $(notdir $(shell grep -l '^family *hardened$$' $(PARAMS))))
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 
 # hardened study circuits, schematics only until the study settles them
 HARDENED := $(sort $(wildcard params/hardened/*.tcl))

@@ -408,5 +408,6 @@ proc flare::circuit::hardened {params {variant triple}} {
     }
     dict create cell [dict get $params cell] \
         ports [dict get $entry ports] \
-        devices $devices islands $islands
+        devices $devices islands $islands \
+        stages [dict get $entry stages]
 }

@@ -89,6 +89,9 @@ proc flare::verilog {circuit {library {}} {library_file {}}} {
         append text "\t\tif (SET)\n\t\t\tstate = 1'b1;\n"
         append text "\t\telse if (!CLR_N)\n\t\t\tstate = 1'b0;\n\n"
         append text "\tbuf (Q, state);\n"
+    } elseif {[dict exists $circuit stages] && [llength [dict get $circuit stages]] == 1} {
+        lassign [lindex [dict get $circuit stages] 0] prefix expression output
+        append text "\n\tassign $output = !($expression);\n"
     } else {
         fail "$cell has ports [join $names {, }], for which no behaviour is written"
     }

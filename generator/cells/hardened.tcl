@@ -3,12 +3,11 @@ namespace eval flare::cells::hardened {
     # The upper half is a normal row with the rail devices. The islands and the
     # p-wells hang from just under the VSS rail into the lower half, whose VDD
     # edge keeps no NWell of its own, and the gate inputs run on Metal2 below them.
+    # end_tie is the least tie past the last p-well whose pSD box meets pSD.k.
     variable level {
         n1_base     4260
         p1_top      7080
         lower_top   3400
-        lower_floor 2500
-        pwell_floor 2250
         nwell_base  5530
         nwell_top   7950
         ntap        {7410 7710}
@@ -16,6 +15,7 @@ namespace eval flare::cells::hardened {
         ns_gate     370
         tie_height  600
         ptap_width  480
+        end_tie     700
     }
 
     # Metal2 track centres: gate inputs, the lower bands (output, inner, supply
@@ -67,13 +67,13 @@ proc flare::cells::hardened::stages {params circuit} {
     set result {}
     foreach stage [dict get $entry stages] {
         lassign $stage prefix expression output
-        set tag [string toupper $prefix]
+        set lead [expr {$prefix eq "" ? "M" : "M[string toupper $prefix]_"}]
         set roles {}
         foreach device [dict get $circuit devices] {
             set name [dict get $device name]
-            if {[regexp "^M${tag}_(P1|N1|P2|N2)_(\[0-9\]+)\$" $name -> role index]} {
+            if {[regexp "^${lead}(P1|N1|P2|N2)_(\[0-9\]+)\$" $name -> role index]} {
                 dict set roles $role $index $device
-            } elseif {[regexp "^M${tag}_(PS|NS)\$" $name -> role]} {
+            } elseif {[regexp "^${lead}(PS|NS)\$" $name -> role]} {
                 dict set roles $role $device
             }
         }
@@ -348,8 +348,9 @@ proc flare::cells::hardened::draw_gate {x element bands {contact {}}} {
         lassign [span $anchor $side [dict get $part width]] y0 y1
         set y0 [expr {$y0 - [rule endcap]}]
         set y1 [expr {$y1 + [rule endcap]}]
-        set half [expr {[dict get $part length] / 2}]
-        rect poly [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        set length [dict get $part length]
+        set left [expr {$x - $length / 2}]
+        rect poly $left $y0 [expr {$left + $length}] $y1
         set low [expr {$low eq "" ? $y0 : min($low, $y0)}]
         set high [expr {$high eq "" ? $y1 : max($high, $y1)}]
     }
@@ -842,7 +843,7 @@ proc flare::cells::hardened::draw {params circuit} {
     }
     set buried_right [lindex [dict get $last buried] 1]
     set site [rule site_width]
-    set right [expr {$buried_right + [rule nwell_space] + [rule kit_nwell_side]}]
+    set right [expr {max($buried_right + [rule nwell_space] + [rule kit_nwell_side], $buried_right + [rule buried_pactiv] + [level end_tie])}]
     set width [expr {(($right + $site - 1) / $site) * $site}]
     lappend ties [list [expr {$buried_right + [rule buried_pactiv]}] $width]
 
