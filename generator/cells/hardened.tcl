@@ -16,6 +16,11 @@ namespace eval flare::cells::hardened {
         tie_height  600
         ptap_width  480
         end_tie     700
+        jumper      {3235 4325}
+        jumper_pad  145
+        jumper_width 320
+        tie_clear   300
+        jumper_pair 200
     }
 
     # Metal2 track centres: gate inputs, the lower bands (output, inner, supply
@@ -418,6 +423,79 @@ proc flare::cells::hardened::m2_line {y x0 x1} {
     rect m2 [expr {min($x0, $x1) - $reach}] [expr {$y - $half}] [expr {max($x0, $x1) + $reach}] [expr {$y + $half}]
 }
 
+# A net crosses the VSS rail on poly under it, from a Metal2 column below to one
+# above. The platform's power grid drops via stacks onto the rail wherever a
+# stripe crosses it, with Metal2 pads 0.145 um each side, so no cell Metal2 may
+# cross the rail band.
+proc flare::cells::hardened::rail_jumper {x y_low y_high} {
+    namespace path ::flare::layout
+    variable level
+    set cut [expr {[rule cont] / 2}]
+    set pad [expr {$cut + [rule poly_cont]}]
+    set half [expr {[dict get $level jumper_width] / 2}]
+    lassign [dict get $level jumper] below above
+    set via [expr {[rule via1] / 2}]
+    foreach y [list $below $above] {
+        rect pc [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        rect m1 [expr {$x - $half}] [expr {$y - [dict get $level jumper_pad]}] [expr {$x + $half}] [expr {$y + [dict get $level jumper_pad]}]
+        rect v1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+    }
+    rect poly [expr {$x - $pad}] [expr {$below - $pad}] [expr {$x + $pad}] [expr {$above + $pad}]
+
+    # the columns end past their vias along their length, not across
+    set column [expr {[rule m2_width] / 2}]
+    set end [expr {$via + [rule via1_end]}]
+    rect m2 [expr {$x - $column}] [expr {min($y_low, $below) - $column}] [expr {$x + $column}] [expr {$below + $end}]
+    rect m2 [expr {$x - $column}] [expr {$above - $end}] [expr {$x + $column}] [expr {max($y_high, $above) + $column}]
+}
+
+# poly from the lower VDD rail to the upper one
+proc flare::cells::hardened::vdd_join {x} {
+    namespace path ::flare::layout
+    variable level
+    set cut [expr {[rule cont] / 2}]
+    set pad [expr {$cut + [rule poly_cont]}]
+    set low [dict get $level ns_gate]
+    set high [expr {[rule double_height] - $low}]
+    foreach y [list $low $high] {
+        rect pc [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+    rect m1 [expr {$x - $cut}] 0 [expr {$x + $cut}] [expr {$low + $cut + [rule m1_endcap]}]
+    rect m1 [expr {$x - $cut}] [expr {$high - $cut - [rule m1_endcap]}] [expr {$x + $cut}] [rule double_height]
+    rect poly [expr {$x - $pad}] [expr {$low - $pad}] [expr {$x + $pad}] [expr {$high + $pad}]
+}
+
+# Tie spans less the room around poly that crosses the VSS rail; a piece too
+# short for pSD.k is left out.
+proc flare::cells::hardened::clear_ties {ties keepouts} {
+    variable level
+    set clear [dict get $level tie_clear]
+    set least [dict get $level end_tie]
+    set result {}
+    foreach tie $ties {
+        set pieces [list $tie]
+        foreach x $keepouts {
+            set next {}
+            foreach piece $pieces {
+                lassign $piece x0 x1
+                if {$x + $clear <= $x0 || $x - $clear >= $x1} {
+                    lappend next $piece
+                    continue
+                }
+                lappend next [list $x0 [expr {$x - $clear}]] [list [expr {$x + $clear}] $x1]
+            }
+            set pieces $next
+        }
+        foreach piece $pieces {
+            lassign $piece x0 x1
+            if {$x1 - $x0 >= $least} {
+                lappend result $piece
+            }
+        }
+    }
+    return $result
+}
+
 # a track from a spine at x to the via farthest along it, ending flush with the spine
 proc flare::cells::hardened::m2_from_spine {y spine far} {
     namespace path ::flare::layout
@@ -582,10 +660,12 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
     set pwell_elements [concat [sequence $stage {pwell N2} $count_n] [repeat [dict get $stage NS] pwell $ns_count]]
     set buried_left [expr {max($island_right + [rule buried_nwell], $shared_right + [rule buried_nactiv])}]
 
-    # the output crosses the gap in Metal1 and the kn spine in Metal2
-    set cross_left [expr {$island_right + 200}]
-    set spine [expr {$cross_left + 700}]
-    set cross_right [expr {$spine + 700}]
+    # The output crosses the gap in Metal1 under the kn spine, with the output pin
+    # between them where a router's Via1 keeps M2.b from both.
+    set cross_left [expr {$island_right + 150}]
+    set pin_x [expr {$cross_left + 500}]
+    set spine [expr {$cross_left + 1000}]
+    set cross_right [expr {$spine + 460}]
     set buried_left [expr {max($buried_left, $cross_right + 400)}]
     set hole_left [expr {$buried_left + [rule buried_activ] - [rule ring_activ]}]
     set ptap_left [expr {$buried_left + [rule buried_activ]}]
@@ -664,36 +744,39 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
         }
     }
 
-    # kp spine in the left margin, from the P1 band to the island
+    # kp spine in the left margin, from the P1 band to the island under the VSS rail
     set kp_spine [expr {$island_left - 690}]
     lassign [dict get $p1_nets $kp] y_p1 xs_p1
     lassign [dict get $island_nets $kp] y_island xs_island
     m2_from_spine $y_p1 $kp_spine [tcl::mathfunc::max {*}$xs_p1]
     m2_from_spine $y_island $kp_spine [tcl::mathfunc::max {*}$xs_island]
-    m2_column $kp_spine $y_island $y_p1
+    rail_jumper $kp_spine $y_island $y_p1
 
     # kn spine in the right gap, from the N1 band down to the p-well
     lassign [dict get $n1_nets $kn] y_n1 xs_n1
     lassign [dict get $pwell_nets $kn] y_pwell xs_pwell
     m2_from_spine $y_n1 $spine [tcl::mathfunc::min {*}$xs_n1]
     m2_from_spine $y_pwell $spine [tcl::mathfunc::max {*}$xs_pwell]
-    m2_column $spine $y_pwell $y_n1
+    rail_jumper $spine $y_pwell $y_n1
 
-    # output across the gap in Metal1
+    # output across the gap in Metal1, below the kn spine's jumper
     lassign [dict get $island_nets $output] y_out xs_out
     lassign [dict get $pwell_nets $output] y_well xs_well
+    set y_cross [track lower 1]
+    set half [expr {[rule via1] / 2 + [rule via1_enclosure]}]
+    set end [rule via1_land_end]
     m2_line $y_out [tcl::mathfunc::min {*}$xs_out] $cross_left
     m2_line $y_well $cross_right [tcl::mathfunc::max {*}$xs_well]
-    via $cross_left $y_out
-    via $cross_right $y_out
-    set half [expr {[rule via1] / 2 + [rule via1_enclosure]}]
-    set wide [expr {[rule via1_pad] / 2}]
-    rect m1 [expr {$cross_left - $wide}] [expr {$y_out - $half}] [expr {$cross_right + $wide}] [expr {$y_out + $half}]
+    foreach x [list $cross_left $cross_right] {
+        via $x $y_out
+        rect m1 [expr {$x - $half}] [expr {$y_cross - $half}] [expr {$x + $half}] [expr {$y_out + $end}]
+    }
+    rect m1 $cross_left [expr {$y_cross - $half}] $cross_right [expr {$y_cross + $half}]
 
     # output down to its input track
     if {[dict exists $bus $output]} {
         set y [dict get $bus $output]
-        rect m1 [expr {$cross_left - $half}] $y [expr {$cross_left + $half}] $y_out
+        rect m1 [expr {$cross_left - $half}] $y [expr {$cross_left + $half}] $y_cross
         landing $cross_left $y
         via $cross_left $y
         dict lappend terminals $output $cross_left
@@ -704,7 +787,8 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
         buried [list $buried_left $buried_right] \
         rows [list $buried_bottom $buried_top] \
         hole [list $hole_left $hole_right] \
-        output [list $output [expr {($cross_left + $spine) / 2}] $y_out]
+        jumpers [list $kp_spine $spine] \
+        output [list $output $pin_x $y_cross]
 }
 
 # Mirrors what a tile drew since the given counts about x = axis, with its edges
@@ -735,6 +819,7 @@ proc flare::cells::hardened::mirror {result axis shape_count landing_count} {
     dict set result terminals $terminals
     lassign [dict get $result output] net x y
     dict set result output [list $net [expr {$axis - $x}] $y]
+    dict set result jumpers [lmap x [dict get $result jumpers] {expr {$axis - $x}}]
     return $result
 }
 
@@ -813,7 +898,7 @@ proc flare::cells::hardened::draw {params circuit} {
             set previous [lindex $results end]
             if {[dict get $previous mirrored]} {
                 set from [lindex [dict get $previous island] 1]
-                set island_left [expr {$from + [rule island_space]}]
+                set island_left [expr {$from + [rule island_space] + [level jumper_pair]}]
                 set tie_left [expr {$from + [rule ptap_nwell]}]
             } else {
                 set from [lindex [dict get $previous buried] 1]
@@ -843,21 +928,18 @@ proc flare::cells::hardened::draw {params circuit} {
     }
     set buried_right [lindex [dict get $last buried] 1]
     set site [rule site_width]
-    set right [expr {max($buried_right + [rule nwell_space] + [rule kit_nwell_side], $buried_right + [rule buried_pactiv] + [level end_tie])}]
+    set tie_left [expr {$buried_right + [rule buried_pactiv] + [level tie_clear]}]
+    set right [expr {max($buried_right + [rule nwell_space] + [rule kit_nwell_side], $tie_left + [level end_tie])}]
     set width [expr {(($right + $site - 1) / $site) * $site}]
-    lappend ties [list [expr {$buried_right + [rule buried_pactiv]}] $width]
+    lappend ties [list $tie_left $width]
 
-    # The two VDD rails meet on Metal2 in the right margin, which no track
-    # reaches, so the kit's deck sees one VDD on the cell's own.
-    # Its ends pass the vias along the column, not across, to keep M2.b from a
-    # copy one site along in the next row.
-    set strap [expr {$buried_right + [rule buried_pactiv] + [rule via1_pad] / 2}]
-    set half [expr {[rule via1] / 2}]
-    set end [expr {$half + [rule via1_end]}]
-    set strap_half [expr {[rule m2_width] / 2}]
-    rect m2 [expr {$strap - $strap_half}] -$end [expr {$strap + $strap_half}] [expr {[rule double_height] + $end}]
-    foreach y [list 0 [rule double_height]] {
-        rect v1 [expr {$strap - $half}] [expr {$y - $half}] [expr {$strap + $half}] [expr {$y + $half}]
+    # The two VDD rails meet on poly in the right margin, under the power grid's
+    # via stacks, so that the kit's deck sees one VDD on the cell alone.
+    set join_x [expr {$buried_right + [rule buried_pactiv] / 2 + [level tie_clear] / 2}]
+    vdd_join $join_x
+    set keepouts [list $join_x]
+    foreach result $results {
+        lappend keepouts {*}[dict get $result jumpers]
     }
 
     # input tracks
@@ -902,7 +984,7 @@ proc flare::cells::hardened::draw {params circuit} {
     rect m1 0 [expr {$middle - $rail}] $width [expr {$middle + $rail}]
     rect m1 0 [expr {$top - $rail}] $width [expr {$top + $rail}]
     lassign [level ptap] y0 y1
-    foreach tie $ties {
+    foreach tie [clear_ties $ties $keepouts] {
         lassign $tie x0 x1
         rect psd $x0 $y0 $x1 $y1
         grid_cuts psc $x0 $x1 $y0 $y1
