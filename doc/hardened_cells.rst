@@ -25,7 +25,11 @@ Each stage is drawn as a tile of two columns:
    * - Margins
      - ``VSS`` substrate ties lie only in the margins between tiles and at both ends of the cell, where they abut the kit's ties.
 
-Every device is split into the least number of equal fingers that fits its band, and each finger copy of a stage's gate sequence runs the other way, so that a series path and its fingers share diffusion from end to end. A gate whose diffusion cannot join its neighbour's starts a new strip. The gate inputs of every stage run on four Metal2 tracks in the lower half under the islands. ``kp`` and ``kn`` cross the ``VSS`` rail on Metal2 columns, and each stage's output crosses from its island to its p-well in Metal1. The two ``VDD`` rails meet on a Metal2 column in the right margin, so the cell has one ``VDD`` on its own. The lower half has no NWell at its ``VDD`` edge, so only the row below reaches into it, by 0.39 um.
+Every device is split into the least number of equal fingers that fits its band, and each finger copy of a stage's gate sequence runs the other way, so that a series path and its fingers share diffusion from end to end. A gate whose diffusion cannot join its neighbour's starts a new strip. The gate inputs of every stage run on four Metal2 tracks in the lower half under the islands. Each stage's output crosses from its island to its p-well in Metal1, and its output pin, where it is a port, sits on that crossing.
+
+No Metal2 comes within 0.355 um of a rail's centre line. A block's power grid drops via stacks onto the rails wherever a stripe crosses them, with Metal2 pads 0.145 um each side of the centre line, and it does not read the cell's obstructions. ``kp`` and ``kn`` therefore cross the ``VSS`` rail on poly, from a Metal2 column below the rail to one above it, and the two ``VDD`` rails meet on a poly column in the right margin, so the cell has one ``VDD`` on its own. The margin ties stop 0.3 um short of these poly columns.
+
+The lower half has no NWell at its ``VDD`` edge, so only the row below reaches into it, by 0.39 um. The cell must sit with its lower edge on a ``VDD`` line, that is on a flipped row of the platform, and nothing in its LEF keeps a placer from putting it on a normal row.
 
 Each band's nets that join more than one contact take a Metal2 track of their own over the band: three in the upper n band and three in the upper p band, and three in each island and p-well (the output, the inner node and the ``kp`` or ``kn`` side). An expression that needs more, such as the inverting majority in three fingers, with three inner nodes in its n network, is refused by the generator with a message naming the band.
 
@@ -118,7 +122,7 @@ Alarm latch
 
 The latch powers up set. The p devices of the ``first`` stage are 0.20 um long (``skew_l``), so ``store`` rises ahead of ``store_n`` on a supply ramp. The Verilog model in ``verilog/flare_alarm_1.v`` is a set-dominant latch that powers up set, without delays until the latch has a Liberty.
 
-The cell is 47.52 um by 7.56 um, 359.25 um2 (signoff's lvs figure), against 8.64 um by 3.78 um, 32.66 um2, for ``sg13g2_dlhr_1``. signoff's drc, lvs, pex, lef and original checks pass on it.
+The cell is 48.00 um by 7.56 um, 362.88 um2, against 8.64 um by 3.78 um, 32.66 um2, for ``sg13g2_dlhr_1``, 11.1 times its area. signoff's drc, lvs, pex, lef and original checks pass on it.
 
 Well-spacing check
 ------------------

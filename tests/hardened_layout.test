@@ -328,4 +328,68 @@ test hardened_layout-7.3 "each cut is one contact wide and keeps activ_cont from
     }]
 } -result [list [list [rule cont] [rule activ_cont] [rule activ_cont]]]
 
+# The power grid's via stacks put Metal2 pads 145 nm each side of a rail's
+# centre line, and M2.b asks 210 nm more, so no cell Metal2 may come within
+# 355 nm of it.
+proc metal2_near_rails {shapes} {
+    set near {}
+    foreach shape $shapes {
+        lassign $shape x0 y0 x1 y1
+        foreach rail {0 3780 7560} {
+            if {$y0 < $rail + 355 && $y1 > $rail - 355} {
+                lappend near [list $rail $shape]
+            }
+        }
+    }
+    return $near
+}
+
+test hardened_layout-8.1 "a rail jumper keeps its Metal2 clear of the VSS rail band" -body {
+    flare::layout::reset
+    rail_jumper 5000 2390 6870
+    list [metal2_near_rails [shapes_of m2]] [llength [shapes_of poly]] [llength [shapes_of pc]] [llength [shapes_of v1]]
+} -result {{} 1 2 2}
+
+test hardened_layout-8.2 "a rail jumper's columns reach both tracks" -body {
+    flare::layout::reset
+    rail_jumper 5000 2390 6870
+    set low ""
+    set high ""
+    foreach shape [shapes_of m2] {
+        lassign $shape x0 y0 x1 y1
+        set low [expr {$low eq "" ? $y0 : min($low, $y0)}]
+        set high [expr {$high eq "" ? $y1 : max($high, $y1)}]
+    }
+    list [expr {$low <= 2390 - 100}] [expr {$high >= 6870 + 100}]
+} -result {1 1}
+
+test hardened_layout-8.3 "tie spans lose the room around each crossing and pieces too short for pSD.k" -body {
+    clear_ties {{0 3000} {5000 5600} {7000 9000}} {1500 8000}
+} -result {{0 1200} {1800 3000} {7000 7700} {8300 9000}}
+
+test hardened_layout-8.4 "a crossing at either end of a tie shortens it from that end" -body {
+    list [clear_ties {{1000 3000}} {900}] [clear_ties {{1000 3000}} {3100}] [clear_ties {{1000 3000}} {3300}]
+} -result {{{1200 3000}} {{1000 2800}} {{1000 3000}}}
+
+test hardened_layout-8.5 "the built latch has no Metal2 within 355 nm of a rail's centre line" -body {
+    set gds [file join $root build gds flare_alarm_1.gds]
+    if {![file exists $gds]} {
+        error "no $gds: run make views first"
+    }
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+for shape in db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged().each():
+    box = shape.bbox()
+    for rail in (0, 3780, 7560):
+        if box.bottom < rail + 355 and box.top > rail - 355:
+            print(rail, box)
+print("done")
+}
+    exec $::env(PYTHON_EXE) -c $script $gds
+} -result {done}
+
 cleanupTests
