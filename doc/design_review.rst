@@ -359,3 +359,76 @@ The change that gave the hardened cells their physical form (the double-height r
    * - A latch upset in the cleared state stays until the next clear, so two hits at any interval give a false alarm.
      - Carried by the latch repair rule.
      - ``block:latch_repair``
+
+
+Review of the drawn hardened cells
+----------------------------------
+
+The form in which the generator draws the hardened cells, as ``flare_alarm_1`` was first drawn, was reviewed by one reviewer given only the requirements and the change. The reviewer built arrays of its own with every kit cell and sensor beside the latch, ran the kit's deck and the well-spacing check on them, placed and routed the latch with the platform's power grid in OpenROAD, extracted it in Magic and ran ngspice power-up ramps on it. Those runs are not kept in the project, so their figures are the reviewer's and name no run here. The cell then crossed the ``VSS`` rail on Metal2 and joined its ``VDD`` rails with a Metal2 column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 16
+     - The platform's power grid shorts ``VSS`` to the cell's Metal2. Seven Metal2 columns crossed the ``VSS`` rail. The grid drops a via stack wherever a stripe crosses a rail, with a Metal2 pad 0.29 um tall that ignores the cell's obstructions, and in the reviewer's block one such pad lay on the first stage's ``kn`` column.
+     - serious
+     - ``kp`` and ``kn`` cross the ``VSS`` rail on poly, and the ``VDD`` rails meet on a poly column, so no Metal2 comes within 0.355 um of a rail's centre line (Hardened cells, Form).
+     - ``tests/hardened_layout.test`` (8.1 to 8.5, the last on the built latch). The block that holds the latch is ``flare:routed:uses/flare_alarm_1``.
+   * - 17
+     - OpenROAD places the cell on the wrong rows. In R0 the cell has ``VDD`` at its lower edge, but the platform's R0 rows have ``VSS`` there, and global and detailed placement left a latch on such a row with ``check_placement`` silent.
+     - serious
+     - The block fixes the hardened cells with its placement script on flipped rows only, as it fixes the sensors, and checks that each one's lower edge lies on a ``VDD`` line. The cell's document states the rule.
+     - ``flare:routed:uses/flare_alarm_1``, for the block's alarm register
+   * - 18
+     - The latch powered up cleared at the slow corner (ss, 1.08 V, 125 C) on ramps of 10 us and longer, whatever the length of the first stage's p devices from 0.13 um to 0.50 um. It powered up set on ramps of 1 us or less and at typ and cold.
+     - serious
+     - See the ``powerup`` row.
+     - ``powerup`` and ``alarm_powerup_tail``
+   * - 19
+     - The well-spacing check passes merged wells. A floating NWell overlapping an island by 0.3 um, or a ``VDD`` NWell reaching onto one, is not a space, and once merged the island shares the other well's net.
+     - serious
+     - The check traces nets a second time without the wells and reports every well or ``nBuLay`` region that holds ties of two nets (``NW.merge``) or none (``NW.float``).
+     - ``tests/well_spacing.test`` (8.1 to 8.14). The reviewer's own case, a floating NWell whose only tie after merging is the island's, still passes (8.6, a listed miss), because the merged region cannot be told from an island drawn that large.
+   * - 20
+     - The netlists that the power-up and back-generation benches use have no well junctions. The kit's diode models give 10 fF to 16 fF for each p-well and island. Adding them changed no power-up outcome in the reviewer's runs.
+     - minor
+     - The benches take each well's junction from the drawn layout.
+     - the critical-charge and back-generation benches of the latch (``flare:spec:alarm_hardening``, ``flare:spec:alarm_backgen``)
+   * - 21
+     - The loop's two p-wells share one bar of ring NWell at the 0.62 um minimum, so one spot on the bar reaches both loop stages' isolated wells.
+     - minor
+     - The bar stays, because each hole keeps its own ring and the architecture lets the loop share its ``nBuLay``. The hit bench treats the shared ``nBuLay`` as one node and hits the bar.
+     - ``flare:spec:alarm_hardening``
+   * - 22
+     - The master and slave sides sit at the rule minimum. The second stage's island and the output stage's were 1.80 um apart, and in a block the ``nBuLay`` that the deck generates under the upper NWell runs under both sides.
+     - minor
+     - The islands of a mirrored stage and the next stage are now 2.00 um apart. The back-generation bench also hits the two sides' junctions together.
+     - ``flare:spec:alarm_backgen``
+   * - 23
+     - The architecture asks to keep every merged ``VDD`` NWell region under 2.99 um or to merge the drawn ``nBuLay`` with the generated one. The upper NWell with a flipped row above is 4.06 um tall.
+     - minor
+     - The rule that sentence protects holds: the generated ``nBuLay`` keeps NBL.b from the drawn one.
+     - ``make wells`` (Hardened cells, Abutment arrays)
+   * - 24
+     - ``VSS`` ties are left out where the wells do not need the room. The gap between each island and its p-well leaves 1.39 um for a tie.
+     - minor
+     - None. That gap holds the output's crossing, the ``kn`` crossing and the output pin, and a tie would widen it. LU.b holds with the farthest n diffusion 6.76 um from a tie in the reviewer's run.
+     - the kit's deck on the cell and its arrays (LU.b)
+   * - 25
+     - Only three vertical Metal2 tracks cross the cell, and the ``Q`` square could not hold a router's Via1 because the ``kn`` column was 0.15 um from it.
+     - minor
+     - The output pin sits on the output's Metal1 crossing where a Via1's Metal2 keeps M2.b from every Metal2 of the cell.
+     - ``flare:routed:uses/flare_alarm_1``, until the block routes the latch
+   * - 26
+     - The Metal2 column that joined the ``VDD`` rails reached 0.145 um past the cell's outline.
+     - minor
+     - The rails meet on poly inside the outline.
+     - ``tests/hardened_layout.test`` (8.5)
+
+Cases that held in this review: every one of the kit's 84 cells and the three sensors beside the latch at both heights and in both mirrors, with mixed rows above and below, under the kit's deck and the well-spacing check; latch-up distances; the kit's antenna deck on the cell; the LEF's metal against the GDS; and a routed probe that reached ``SET``, ``CLR_N`` and ``Q``.
