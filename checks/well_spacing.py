@@ -120,7 +120,7 @@ def um_to_dbu(value, dbu):
     return int(count)
 
 
-def extract(layout, cell, numbers, joined):
+def derive(layout, cell, numbers):
     dbu = Fraction(repr(layout.dbu))
 
     def region(name):
@@ -163,53 +163,70 @@ def extract(layout, cell, numbers, joined):
     ntap = nactiv & nwell
     ptap = pactiv & pwell
 
-    poly = gatpoly - (region("polyres_drw") + region("res_drw"))
-    cont = region("cont_drw")
-
-    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
-    layers = {}
-    for name, shapes in (
-            ("nwell", nwell), ("nbulay", nbulay), ("pwell", pwell),
-            ("pwell_substrate", pwell_substrate), ("nactiv", nactiv), ("pactiv", pactiv),
-            ("ntap", ntap), ("ptap", ptap), ("poly", poly), ("cont", cont)):
-        l2n.register(shapes, name)
-        layers[name] = shapes
-
-    # wells and diffusion
-    l2n.connect(nwell)
-    l2n.connect(nbulay)
-    l2n.connect(pwell)
-    l2n.connect(pwell_substrate, pwell)
-    l2n.connect(pwell, ptap)
-    l2n.connect(nwell, ntap)
-    l2n.connect(nbulay, nwell)
-    for shapes in (nactiv, pactiv, ntap, ptap, poly):
-        l2n.connect(shapes)
-        l2n.connect(shapes, cont)
-    l2n.connect(ntap, nactiv)
-    l2n.connect(ptap, pactiv)
-    l2n.connect(cont)
+    layers = {
+        "nwell": nwell, "nbulay": nbulay, "pwell": pwell, "pwell_substrate": pwell_substrate,
+        "nactiv": nactiv, "pactiv": pactiv, "ntap": ntap, "ptap": ptap,
+        "poly": gatpoly - (region("polyres_drw") + region("res_drw")),
+        "cont": region("cont_drw"),
+    }
+    labels = {}
 
     # metal stack
     mim_via = (region("vmim_drw") + region("topvia1_drw")) & region("mim_drw")
-    below = cont
     for index, metal in enumerate(METALS):
         conductor = region(f"{metal}_drw") - region(f"{metal}_res")
         if metal.startswith("topmetal"):
             conductor -= region("ind_drw")
-        labels = texts(f"{metal}_text") + texts(f"{metal}_pin")
-        l2n.register(conductor, metal)
-        l2n.register(labels, f"{metal}_labels")
         layers[metal] = conductor
-        l2n.connect(conductor)
-        l2n.connect(below, conductor)
-        l2n.connect(conductor, labels)
+        labels[metal] = texts(f"{metal}_text") + texts(f"{metal}_pin")
         if index < len(VIAS):
             via = region(f"{VIAS[index]}_drw")
             if VIAS[index] == "topvia1":
                 via -= mim_via
-            l2n.register(via, VIAS[index])
             layers[VIAS[index]] = via
+    return layers, labels, dbu
+
+
+# With wells false the wells conduct nothing, and the nets are those of the ties' own
+# contacts and metal.
+def trace(cell_name, dbu, shapes, labels, joined, wells):
+    l2n = db.LayoutToNetlist(cell_name, dbu)
+    well_layers = ("nwell", "nbulay", "pwell", "pwell_substrate")
+    layers = {}
+    texts = {}
+    for layer, region in shapes.items():
+        if wells or layer not in well_layers:
+            layers[layer] = region.dup()
+            l2n.register(layers[layer], layer)
+        if layer in labels:
+            texts[layer] = labels[layer].dup()
+            l2n.register(texts[layer], f"{layer}_labels")
+
+    # wells and diffusion
+    if wells:
+        l2n.connect(layers["nwell"])
+        l2n.connect(layers["nbulay"])
+        l2n.connect(layers["pwell"])
+        l2n.connect(layers["pwell_substrate"], layers["pwell"])
+        l2n.connect(layers["pwell"], layers["ptap"])
+        l2n.connect(layers["nwell"], layers["ntap"])
+        l2n.connect(layers["nbulay"], layers["nwell"])
+    for layer in ("nactiv", "pactiv", "ntap", "ptap", "poly"):
+        l2n.connect(layers[layer])
+        l2n.connect(layers[layer], layers["cont"])
+    l2n.connect(layers["ntap"], layers["nactiv"])
+    l2n.connect(layers["ptap"], layers["pactiv"])
+    l2n.connect(layers["cont"])
+
+    # metal stack
+    below = layers["cont"]
+    for index, metal in enumerate(METALS):
+        conductor = layers[metal]
+        l2n.connect(conductor)
+        l2n.connect(below, conductor)
+        l2n.connect(conductor, texts[metal])
+        if index < len(VIAS):
+            via = layers[VIAS[index]]
             l2n.connect(via)
             l2n.connect(conductor, via)
             below = via
@@ -217,7 +234,7 @@ def extract(layout, cell, numbers, joined):
     for name in joined:
         l2n.join_net_names(re.sub(r"([\[\]*?{}\\])", r"\\\1", name))
     l2n.extract_netlist()
-    return l2n, layers, dbu
+    return l2n, layers
 
 
 def net_names(l2n, nets, layers):
@@ -388,6 +405,56 @@ def measure(l2n, layers, dbu):
     return results
 
 
+def corner(polygon):
+    # a region is placed at its leftmost point, the lowest of them
+    return min((point.x, point.y) for point in polygon.each_point_hull())
+
+
+def well_faults(l2n, layers, nwell, nbulay):
+    # a layout of wells alone gives no circuit
+    nets = []
+    for circuit in l2n.netlist().each_circuit_top_down():
+        nets = list(circuit.each_net())
+    names = net_names(l2n, nets, layers)
+
+    # An N+ Activ without a contact leads nowhere, so it ties its well to nothing.
+    ties = [(names[net], polygon) for net, polygon in net_polygons(l2n, nets, layers["ntap"])
+            if not l2n.shapes_of_net(net, layers["cont"], True).is_empty()]
+
+    # nets of each NWell region
+    wells = list(nwell.merged().each())
+    well_nets = []
+    for well in wells:
+        well_nets.append({name for name, tie in ties if well.touches(tie)})
+
+    # nets of each nBuLay region, through the NWell it joins
+    merges = []
+    floats = []
+    buried_nets = []
+    buried_of_well = [[] for _ in wells]
+    for buried in nbulay.merged().each():
+        touching = [index for index, well in enumerate(wells) if buried.touches(well)]
+        held = set()
+        for index in touching:
+            held |= well_nets[index]
+            buried_of_well[index].append(len(buried_nets))
+        buried_nets.append(held)
+
+        # A merge already made inside one NWell is reported there.
+        if len(held) > 1 and not any(well_nets[index] >= held for index in touching):
+            merges.append((corner(buried), "nBuLay", sorted(held)))
+        if not touching:
+            floats.append((corner(buried), "nBuLay"))
+
+    # An NWell without a tie of its own can be tied through the nBuLay under it.
+    for index, well in enumerate(wells):
+        if len(well_nets[index]) > 1:
+            merges.append((corner(well), "NWell", sorted(well_nets[index])))
+        if not well_nets[index] and not any(buried_nets[other] for other in buried_of_well[index]):
+            floats.append((corner(well), "NWell"))
+    return sorted(merges), sorted(floats)
+
+
 def decimals(value):
     units = int(abs(value) * 1000 + Fraction(1, 2))
     sign = "-" if value < 0 and units else ""
@@ -411,6 +478,22 @@ def report(results, dbu):
     return under
 
 
+def report_wells(merges, floats, dbu):
+    def place(point):
+        return f"({decimals(point[0] * dbu)}, {decimals(point[1] * dbu)})"
+
+    for point, layer, nets in merges:
+        listed = " and ".join([", ".join(nets[:-1]), nets[-1]])
+        print(f"NW.merge {listed} meet in one {layer} at {place(point)}")
+    if not merges:
+        print("NW.merge none")
+    for point, layer in floats:
+        print(f"NW.float {layer} at {place(point)} holds no tie")
+    if not floats:
+        print("NW.float none")
+    return bool(merges or floats)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="well_spacing.py")
     parser.add_argument("gds")
@@ -422,8 +505,11 @@ def main():
     try:
         numbers = layer_numbers()
         layout, cell = read_layout(arguments.gds, arguments.cell)
-        l2n, layers, dbu = extract(layout, cell, numbers, joined)
+        shapes, labels, dbu = derive(layout, cell, numbers)
+        l2n, layers = trace(cell.name, layout.dbu, shapes, labels, joined, True)
         results = measure(l2n, layers, dbu)
+        tie_l2n, tie_layers = trace(cell.name, layout.dbu, shapes, labels, joined, False)
+        merges, floats = well_faults(tie_l2n, tie_layers, shapes["nwell"], shapes["nbulay"])
     except Failure as failure:
         print(f"well_spacing: {failure}", file=sys.stderr)
         return 2
@@ -432,7 +518,9 @@ def main():
         message = " ".join(str(error).split())
         print(f"well_spacing: stopped by {type(error).__name__}: {message}", file=sys.stderr)
         return 2
-    return 1 if report(results, dbu) else 0
+    under = report(results, dbu)
+    faults = report_wells(merges, floats, dbu)
+    return 1 if under or faults else 0
 
 
 if __name__ == "__main__":

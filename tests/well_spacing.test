@@ -64,6 +64,15 @@ proc rule {result name} {
     error "no line for $name in: [join $output |]"
 }
 
+# the exit code and the lines of merged and floating wells
+proc faults {result} {
+    lassign $result code output errors
+    if {[llength $errors] > 0} {
+        error "the run printed errors: [join $errors]"
+    }
+    list $code [lsearch -all -inline -regexp $output {^NW\.(merge|float) }]
+}
+
 # each rule just under its value and exactly at it
 test well_spacing-1.1 "NWells of two nets 1.795 um apart fail NW.b1" -body {
     rule [check nw_b1_under] NW.b1
@@ -113,10 +122,10 @@ test well_spacing-1.12 "nBuLay 0.500 um from a substrate tie of another net meet
     rule [check nbl_f_at] NBL.f
 } -result {0 {NBL.f 0.500 um meets 0.500 um at (3.250, 1.500) between A and B}}
 
-test well_spacing-1.13 "every rule prints one line in table order, and a rule without a pair says so" -body {
+test well_spacing-1.13 "every rule prints one line in table order, a rule without a pair says so, and the well lines follow" -body {
     lassign [check nw_b1_at] code output errors
     list $code [lmap line $output {lindex [split $line] 0}] [lrange $output 1 end] $errors
-} -result {0 {NW.b1 NBL.b NBL.c NBL.d NBL.e NBL.f} {{NBL.b no pair within 10.000 um, limit 1.500 um} {NBL.c no pair within 10.000 um, limit 3.200 um} {NBL.d no pair within 10.000 um, limit 2.200 um} {NBL.e no pair within 10.000 um, limit 1.000 um} {NBL.f no pair within 10.000 um, limit 0.500 um}} {}}
+} -result {0 {NW.b1 NBL.b NBL.c NBL.d NBL.e NBL.f NW.merge NW.float} {{NBL.b no pair within 10.000 um, limit 1.500 um} {NBL.c no pair within 10.000 um, limit 3.200 um} {NBL.d no pair within 10.000 um, limit 2.200 um} {NBL.e no pair within 10.000 um, limit 1.000 um} {NBL.f no pair within 10.000 um, limit 0.500 um} {NW.merge none} {NW.float none}} {}}
 
 test well_spacing-1.14 "NWells of two nets 10.5 um apart are past the search range" -body {
     rule [check far] NW.b1
@@ -281,6 +290,69 @@ test well_spacing-7.11 "a PDK_ROOT without the kit fails" -body {
     lassign [command [list PDK_ROOT=[file join $work absent]] [list [file join $gds nw_b1_at.gds]]] code output errors
     list $code $output [llength $errors] [string match "well_spacing: cannot read the kit's layer definitions *" [lindex $errors 0]]
 } -result {2 {} 1 1}
+
+# merged and floating wells
+test well_spacing-8.1 "a KP island overlapped by 0.3 um by an NWell of VDD fails NW.merge" -body {
+    faults [check merge_overlap]
+} -result {1 {{NW.merge KP and VDD meet in one NWell at (0.300, 2.600)} {NW.float none}}}
+
+test well_spacing-8.2 "a KP island touched by an NWell of VDD fails NW.merge" -body {
+    faults [check merge_touch]
+} -result {1 {{NW.merge KP and VDD meet in one NWell at (0.100, 2.600)} {NW.float none}}}
+
+test well_spacing-8.3 "a KP island touched corner to corner by an NWell of VDD fails NW.merge" -body {
+    faults [check merge_corner]
+} -result {1 {{NW.merge KP and VDD meet in one NWell at (0.100, 0.350)} {NW.float none}}}
+
+test well_spacing-8.4 "the island 0.001 um from the NWell fails NW.b1 and meets nothing" -body {
+    set result [check merge_gap]
+    list [rule $result NW.b1] [faults $result]
+} -result {{1 {NW.b1 0.001 um under 1.800 um at (2.100, 2.950) between KP and VDD}} {1 {{NW.merge none} {NW.float none}}}}
+
+test well_spacing-8.5 "the island 1.0 um from the NWell fails NW.b1 and meets nothing" -body {
+    set result [check merge_apart]
+    list [rule $result NW.b1] [faults $result]
+} -result {{1 {NW.b1 1.000 um under 1.800 um at (1.600, 2.950) between KP and VDD}} {1 {{NW.merge none} {NW.float none}}}}
+
+# The NWell without a tie becomes part of the island, whose one tie is KP, so neither
+# line reports it.
+test well_spacing-8.6 "a KP island overlapped by 0.3 um by an NWell without a tie fails" -body {
+    lindex [check float_overlap] 0
+} -result 1
+
+test well_spacing-8.7 "an NWell holding only a P+ contact, or N+ Activ without a contact, floats" -body {
+    list [faults [check float_well]] [faults [check float_uncontacted]]
+} -result [lrepeat 2 {1 {{NW.merge none} {NW.float NWell at (0.000, 0.000) holds no tie}}}]
+
+test well_spacing-8.8 "an nBuLay that joins no NWell floats" -body {
+    faults [check float_nbulay]
+} -result {1 {{NW.merge none} {NW.float nBuLay at (0.000, 0.000) holds no tie}}}
+
+test well_spacing-8.9 "an NWell without a tie is tied through the nBuLay under it" -body {
+    faults [check tied_through_nbulay]
+} -result {0 {{NW.merge none} {NW.float none}}}
+
+test well_spacing-8.10 "NWells of two nets on one nBuLay fail NW.merge" -body {
+    faults [check merge_nbulay]
+} -result {1 {{NW.merge A and B meet in one nBuLay at (0.000, 0.000)} {NW.float none}}}
+
+test well_spacing-8.11 "two ties of one NWell joined by Metal1 are one net" -body {
+    faults [check ties_metal]
+} -result {0 {{NW.merge none} {NW.float none}}}
+
+test well_spacing-8.12 "two VDD ties of one NWell on separate Metal1 are one net only with VDD in --joined" -body {
+    list [faults [check ties_joined]] [faults [check ties_joined --joined VSS]]
+} -result {{0 {{NW.merge none} {NW.float none}}} {1 {{NW.merge VDD#1 and VDD#2 meet in one NWell at (0.000, 0.000)} {NW.float none}}}}
+
+test well_spacing-8.13 "two merges give the same report with the nets listed first to last and last to first" -body {
+    set first [check order_merge_first]
+    set last [check order_merge_last]
+    list [expr {$first eq $last}] [faults $first]
+} -result {1 {1 {{NW.merge A and B meet in one NWell at (0.000, 0.000)} {NW.merge C and D meet in one NWell at (12.000, 0.000)} {NW.float none}}}}
+
+test well_spacing-8.14 "three nets in one NWell are listed in name order" -body {
+    faults [check merge_three]
+} -result {1 {{NW.merge A, B and C meet in one NWell at (0.000, 0.000)} {NW.float none}}}
 
 cleanupTests
 file delete -force $scratch
