@@ -1,5 +1,6 @@
 namespace eval wells {
     variable rules {NW.b1 NBL.b NBL.c NBL.d NBL.e NBL.f}
+    variable kinds {NW.merge NW.float}
     variable default_check [file join [file dirname [file normalize [info script]]] well_spacing.py]
 
     # the run pool
@@ -142,10 +143,11 @@ proc wells::nanometres {text} {
 }
 
 # Returns the run's results as a dict by rule of distance in nm (empty for no
-# pair), limit, search range, measure and place, or fails with what cannot be
-# decided.
+# pair), limit, search range, measure and place, and by kind of well fault of
+# the lines that report one, or fails with what cannot be decided.
 proc wells::read_run {run} {
     variable rules
+    variable kinds
     set code [dict get $run code]
     set errors [dict get $run errors]
     if {$code eq "start"} {
@@ -161,9 +163,39 @@ proc wells::read_run {run} {
 
     set number {\d+\.\d{3}}
     set coordinate "-?$number"
+    set corner "at \\(($coordinate), ($coordinate)\\)"
+    set net {[^\s,]+}
+    set faults [dict create \
+        NW.merge "^${net}(, $net)* and $net meet in one (NWell|nBuLay) $corner\$" \
+        NW.float "^(NWell|nBuLay) $corner holds no tie\$"]
     set results {}
     set under 0
     foreach line [dict get $run output] {
+        # merged and floating wells, a line for each fault or one line of none
+        if {[regexp {^(NW\.merge|NW\.float) (.*)$} $line -> kind text]} {
+            if {$text ne "none" && ![regexp [dict get $faults $kind] $text]} {
+                fail "cannot read the line '$line'"
+            }
+            if {[dict exists $results $kind]} {
+                set before [dict get $results $kind]
+                if {$text eq "none" && ![llength $before]} {
+                    fail "two lines for $kind"
+                }
+                if {$text eq "none"} {
+                    fail "'$kind none' stands beside '[lindex $before 0]'"
+                }
+                if {![llength $before]} {
+                    fail "'$kind none' stands beside '$line'"
+                }
+            }
+            if {$text eq "none"} {
+                dict set results $kind {}
+            } else {
+                dict lappend results $kind $line
+            }
+            continue
+        }
+
         if {[regexp "^(\\S+) ($number) um (meets|under) ($number) um at \\(($coordinate), ($coordinate)\\) (within|between) (.+)\$" \
                 $line -> rule distance_text verdict limit x y side place]} {
             set range {}
@@ -197,14 +229,22 @@ proc wells::read_run {run} {
         dict set results $rule [dict create distance $distance limit $limit range $range \
             measure $measure place $place]
     }
-    foreach rule $rules {
-        if {![dict exists $results $rule]} {
-            fail "no line for $rule"
+    foreach name [list {*}$rules {*}$kinds] {
+        if {![dict exists $results $name]} {
+            fail "no line for $name"
         }
     }
-    if {$under != $code} {
-        set verdict [expr {$under ? "a rule under its value" : "no rule under its value"}]
-        fail "the check exited $code with $verdict"
+
+    # a fault fails a file as a rule under its value does
+    set fault [lindex [concat {*}[lmap kind $kinds {dict get $results $kind}]] 0]
+    if {$code == 0 && $under} {
+        fail "the check exited 0 with a rule under its value"
+    }
+    if {$code == 0 && $fault ne ""} {
+        fail "the check exited 0 with '$fault'"
+    }
+    if {$code == 1 && !$under && $fault eq ""} {
+        fail "the check exited 1 with no rule under its value and no merged or floating well"
     }
     return $results
 }
@@ -258,6 +298,7 @@ proc wells::summary {rule entry} {
 
 proc wells::main {arguments} {
     variable default_check
+    variable kinds
     set jobs {}
     set script $default_check
     while {[llength $arguments] && [string match --* [lindex $arguments 0]]} {
@@ -334,11 +375,20 @@ proc wells::main {arguments} {
     dict for {rule entry} [least $results $files] {
         puts [summary $rule $entry]
     }
-    puts "wells: [llength $files] files, $failing under a rule"
+    foreach kind $kinds {
+        set count 0
+        dict for {index result} $results {
+            if {[llength [dict get $result $kind]]} {
+                incr count
+            }
+        }
+        puts "$kind in $count files"
+    }
+    puts "wells: [llength $files] files, $failing failing"
     return [expr {$failing > 0}]
 }
 
-# A run that cannot be decided exits 2, apart from a file under a rule.
+# A run that cannot be decided exits 2, apart from a failing file.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {wells::main $argv} result]} {
         puts stderr "wells: [string map {\n { }} $result]"
