@@ -133,7 +133,9 @@ The kit's deck joins the source and drain of a transistor through its channel, s
 
    $PYTHON_EXE checks/well_spacing.py FILE.gds [--cell TOP] [--joined VDD,VSS]
 
-Labels named in ``--joined`` join every net that carries them, as the level above joins rails. Other label texts never join nets. The check exits 1 when a distance is under its rule and 2 when it cannot run. ``checks/wells.tcl`` runs it on many files at once and prints each rule's least distance over all of them.
+Labels named in ``--joined`` join every net that carries them, as the level above joins rails. Other label texts never join nets. Because a well that overlaps or touches another is no space, the check also traces the nets a second time without the wells and reports every NWell or ``nBuLay`` region that holds the ties of two nets (``NW.merge``) or of none (``NW.float``). It exits 1 when a distance is under its rule or a region is merged or floating, and 2 when it cannot run. ``checks/wells.tcl`` runs it on many files at once and prints each rule's least distance over all of them and the number of files with a merged or floating well.
+
+A well that merges with a tieless NWell keeps its own tie as its only one, so it passes. The test of that case stays as a listed miss.
 
 Abutment arrays
 ---------------
