@@ -8,6 +8,12 @@ namespace eval tail {
     # A coarse step can land the slowly deciding latch in the wrong state at
     # the cold corner, so the step stays well under the ramp.
     variable step 2e-9
+
+    # the input held low and the output measured, by the cell's ports
+    variable kinds {
+        sensor {ports {TEST CLR_N FLAG VDD VSS} input TEST output FLAG}
+        latch {ports {SET CLR_N Q VDD VSS} input SET output Q}
+    }
 }
 
 proc tail::fail {message} {
@@ -34,6 +40,29 @@ proc tail::header {text seed} {
     }
     lappend lines ".option seed=$seed"
     return [join $lines \n]
+}
+
+proc tail::kind {cell ports} {
+    variable kinds
+    foreach name [dict keys $kinds] {
+        if {[lsort $ports] eq [lsort [dict get $kinds $name ports]]} {
+            return [dict get $kinds $name]
+        }
+    }
+    fail "$cell has ports $ports, not those of a sensor or a latch"
+}
+
+# plain decimal numbers only, because Tcl also reads nan, inf and hex,
+# and nan compares as no less than half the supply
+proc tail::powered_low {values vdd} {
+    if {![dict exists $values output]} {
+        fail "no output measure"
+    }
+    set value [dict get $values output]
+    if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        fail "output measure '$value' is no number"
+    }
+    return [expr {$value < $vdd / 2.0}]
 }
 
 proc tail::options {arguments} {
@@ -65,9 +94,10 @@ proc tail::main {arguments} {
     set environment [injection::environment]
     set cell [dict get $options cell]
     set circuit [injection::read_subckt [dict get $environment SIGNOFF_NETLIST] $cell]
-    if {[lsort [dict get $circuit ports]] ne [lsort {TEST CLR_N FLAG VDD VSS}]} {
-        injection::fail "$cell has ports [dict get $circuit ports], not those of a sensor"
-    }
+    set ports [dict get $circuit ports]
+    set kind [kind $cell $ports]
+    set input [dict get $kind input]
+    set output [dict get $kind output]
 
     set folder [file join [dict get $environment SIGNOFF_DIR] tail]
     file delete -force $folder
@@ -77,7 +107,7 @@ proc tail::main {arguments} {
     set text [read $channel]
     close $channel
 
-    # TEST held low and CLR_N on the supply, as in the block
+    # TEST or SET held low and CLR_N on the supply, as in the block
     set vdd [dict get $environment SIGNOFF_VDD]
     set stop [expr {$ramp + $settle}]
     set unset {}
@@ -87,18 +117,18 @@ proc tail::main {arguments} {
         puts $channel [header $text $seed]
         close $channel
         set body [list ".include $header" ".include [dict get $environment SIGNOFF_NETLIST]" \
-            "vsupply VDD 0 pwl(0 0 $ramp $vdd)" "vground VSS 0 0" "vtest TEST 0 0" \
-            "xdut [join [lmap port [dict get $circuit ports] {expr {$port eq "CLR_N" ? "VDD" : $port}}]] $cell" \
-            "cload FLAG 0 5e-15"]
+            "vsupply VDD 0 pwl(0 0 $ramp $vdd)" "vground VSS 0 0" "vinput $input 0 0" \
+            "xdut [join [lmap port $ports {expr {$port eq "CLR_N" ? "VDD" : $port}}]] $cell" \
+            "cload $output 0 5e-15"]
         set values [injection::simulate $folder [format sample%03d $seed] $body $stop \
-            [list [list flag "find v(FLAG) at=[expr {$stop - 1e-9}]"]] $step]
-        if {[dict get $values flag] < $vdd / 2.0} {
+            [list [list output "find v($output) at=[expr {$stop - 1e-9}]"]] $step]
+        if {[powered_low $values $vdd]} {
             lappend unset $seed
         }
     }
 
     if {[llength $unset]} {
-        puts "note: samples whose flag powered up clear: [join $unset {, }]"
+        puts "note: samples whose $output powered up low: [join $unset {, }]"
     }
     puts "unset = [llength $unset]"
     puts "transients = $injection::transients"

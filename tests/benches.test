@@ -82,14 +82,20 @@ test benches-1.4 "each quiet deck instantiates its own class" -body {
 } -result {4 0 0}
 
 # supply ramps
-test benches-2.1 "powerup counts all six flags just below vdd/2 and none just above" -body {
+# The alarm stand-ins' Q divides CLR_N against SET, so a deck that did not hold
+# SET low and CLR_N on the supply would count them otherwise.
+test benches-2.1 "powerup counts all six flags and both latch outputs just below vdd/2 and none just above" -body {
     list [bench powerup flag_below.sp 1.2 unset] [bench powerup flag_above.sp 1.2 unset] \
         [bench powerup flag_below.sp 1.08 unset] [bench powerup flag_above.sp 1.08 unset]
-} -result {6 0 6 0}
+} -result {8 0 8 0}
 
 test benches-2.2 "powerup counts each class at both ramps" -body {
     bench powerup flag_mixed.sp 1.2 unset
 } -result 4
+
+test benches-2.3 "powerup counts the alarm latch at both ramps" -body {
+    bench powerup latch_below.sp 1.2 unset
+} -result 2
 
 # runs that must fail
 test benches-3.1 "a quiet deck whose measures fail is an error" -body {

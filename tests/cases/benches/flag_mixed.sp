@@ -12,3 +12,8 @@ rlower FLAG VSS 499k
 rupper VDD FLAG 501k
 rlower FLAG VSS 499k
 .ends
+
+.subckt flare_alarm_1 SET CLR_N Q VDD VSS
+rupper CLR_N Q 499k
+rlower Q SET 501k
+.ends
