@@ -8,4 +8,4 @@ shunt_w   1.12
 shunt_l   0.13
 n_shunt_w 0.74
 n_shunt_l 0.13
-skew_l    0.20
+skew_l    1.50
