@@ -247,11 +247,11 @@ proc flare::circuit::tree_inputs {tree} {
 
 # Edges {gate drain source} of a network between its drain and source
 # sides. An n network puts an and in series, a p network is the dual.
-proc flare::circuit::edges {tree type drain source stem countVar} {
+proc flare::circuit::edges {tree type drain source stem countVar {series 0}} {
     upvar 1 $countVar count
     set operator [lindex $tree 0]
     if {$operator eq "input"} {
-        return [list [list [lindex $tree 1] $drain $source]]
+        return [list [list [lindex $tree 1] $drain $source $series]]
     }
     set parts [lrange $tree 1 end]
     set result {}
@@ -260,12 +260,12 @@ proc flare::circuit::edges {tree type drain source stem countVar} {
         set last [expr {[llength $parts] - 1}]
         foreach part $parts index [lsearch -all $parts *] {
             set to [expr {$index == $last ? $source : "$stem[incr count]"}]
-            lappend result {*}[edges $part $type $from $to $stem count]
+            lappend result {*}[edges $part $type $from $to $stem count 1]
             set from $to
         }
     } else {
         foreach part $parts {
-            lappend result {*}[edges $part $type $drain $source $stem count]
+            lappend result {*}[edges $part $type $drain $source $stem count $series]
         }
     }
     return $result
@@ -290,10 +290,11 @@ proc flare::circuit::harden {expression inputs output variant sizes {prefix {}}}
     set isolated [dict get $sizes isolated]
     set minimum 130
     set p_length [expr {[dict exists $sizes p_l] ? [dict get $sizes p_l] : $minimum}]
+    set n_series [expr {[dict exists $sizes n_series_l] ? [dict get $sizes n_series_l] : ""}]
 
     # rail devices, whose drains see the field
     set p1 [network $tree p P1 $prefix $kp VDD VDD [expr {$rail * [dict get $unit p]}] $p_length]
-    set n1 [network $tree n N1 $prefix $kn VSS VSS [expr {$rail * [dict get $unit n]}] $minimum]
+    set n1 [network $tree n N1 $prefix $kn VSS VSS [expr {$rail * [dict get $unit n]}] $minimum $n_series]
 
     # isolated pull-up and its shunt in the kp island
     set p2 [network $tree p P2 $prefix $output $kp $kp [expr {$isolated * [dict get $unit p]}] $p_length]
@@ -311,7 +312,7 @@ proc flare::circuit::harden {expression inputs output variant sizes {prefix {}}}
         lappend islands [island $inb nwell [list $pass]]
     } else {
         # isolated pull-down and its shunt in a p-well over nBuLay
-        set n2 [network $tree n N2 $prefix $output $kn $kn [expr {$isolated * [dict get $unit n]}] $minimum]
+        set n2 [network $tree n N2 $prefix $output $kn $kn [expr {$isolated * [dict get $unit n]}] $minimum $n_series]
         set shunt_n [device M[name $prefix NS] n $output VDD $kn [dict get $sizes n_shunt_w] [dict get $sizes n_shunt_l] $kn]
         lappend devices {*}$n2 $shunt_n
         lappend islands [island $kn pwell [concat $n2 [list $shunt_n]]]
@@ -328,14 +329,16 @@ proc flare::circuit::name {prefix role} {
 }
 
 # one network of a role, its devices numbered and its inner nets named by role
-proc flare::circuit::network {tree type role prefix drain source body width length} {
+# Devices in a series path take series_length when one is given.
+proc flare::circuit::network {tree type role prefix drain source body width length {series_length {}}} {
     set net [expr {$prefix eq "" ? "" : "${prefix}_"}]
     set count 0
     set devices {}
     set index 0
     foreach edge [edges $tree $type $drain $source "${net}[string tolower $role]_" count] {
-        lassign $edge gate from to
-        lappend devices [device M[name $prefix $role]_[incr index] $type $from $gate $to $width $length $body]
+        lassign $edge gate from to series
+        set size [expr {$series && $series_length ne "" ? $series_length : $length}]
+        lappend devices [device M[name $prefix $role]_[incr index] $type $from $gate $to $width $size $body]
     }
     return $devices
 }
@@ -398,9 +401,12 @@ proc flare::circuit::hardened {params {variant triple}} {
         lassign $stage prefix expression output
         set stage_sizes $sizes
 
-        # the stage that must power up low gets longer p devices
+        # The stage whose output must power up low gets its own lengths. In the
+        # kit's models a longer n device leaks more near threshold, so longer
+        # series n devices pull that output low on a slow ramp.
         if {[dict exists $entry skewed] && [dict get $entry skewed] eq $prefix} {
-            dict set stage_sizes p_l [dict get $params skew_l]
+            dict set stage_sizes p_l [dict get $params skew_p_l]
+            dict set stage_sizes n_series_l [dict get $params skew_n_l]
         }
         set gate [harden $expression $inputs $output $variant $stage_sizes $prefix]
         lappend devices {*}[dict get $gate devices]

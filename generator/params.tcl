@@ -47,7 +47,8 @@ namespace eval flare::params {
             shunt_l   length
             n_shunt_w wide
             n_shunt_l length
-            skew_l    length
+            skew_p_l  length
+            skew_n_l  length
         }
     }
 

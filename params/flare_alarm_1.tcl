@@ -8,4 +8,5 @@ shunt_w   1.12
 shunt_l   0.13
 n_shunt_w 0.74
 n_shunt_l 0.13
-skew_l    1.50
+skew_p_l  0.13
+skew_n_l  0.30

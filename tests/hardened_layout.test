@@ -231,7 +231,7 @@ proc gaps {placed} {
 test hardened_layout-5.1 "contacts and gates sit cont_gate apart, each gate its length wide" -body {
     set placed [place $first_items 1000]
     list [expr {[lindex $placed 0 2] - 1000 == [rule activ_cont]}] [gaps $placed] \
-        [expr {[lindex $placed 2 2] - [lindex $placed 0 2] == [rule cont] + 2 * [rule cont_gate] + [dict get $alarm_params skew_l]}]
+        [expr {[lindex $placed 2 2] - [lindex $placed 0 2] == [rule cont] + 2 * [rule cont_gate] + [dict get $alarm_params skew_p_l]}]
 } -result [list 1 [list [list contact gate [rule cont_gate]] [list gate contact [rule cont_gate]]] 1]
 
 test hardened_layout-5.2 "a gate's slot is its longest band, in either order" -body {
@@ -264,7 +264,7 @@ test hardened_layout-5.3 "a break adds activ_cont and activ_space between two co
     [list [list contact contact [expr {2 * [rule activ_cont] + [rule activ_space]}]] \
         [list contact gate [rule cont_gate]] [list gate contact [rule cont_gate]]]]
 
-# A skew_l of 0.135 um is on the parameter grid, so a stage's gates can be an
+# A skew_p_l of 0.135 um is on the parameter grid, so a stage's gates can be an
 # odd number of nm long.
 test hardened_layout-5.4 "a gate of odd length is drawn its length wide, cont_gate from each contact" -body {
     lassign [circuit_of [file join $cases flare_alarm_1.tcl]] params circuit
