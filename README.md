@@ -21,7 +21,7 @@ The characteriser under `characterise/` simulates each extracted sensor in ngspi
 
 ## Benches
 
-The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats the slow ramp on 100 mismatch samples at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall.
+The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags and alarm latches not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats a 10 us ramp on 100 mismatch samples of each sensor and of the latch at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall.
 
 ## Block
 
