@@ -9,4 +9,4 @@ shunt_l   0.13
 n_shunt_w 0.74
 n_shunt_l 0.13
 skew_p_l  0.13
-skew_n_l  0.30
+skew_n_l  0.225
