@@ -220,7 +220,8 @@ proc gaps {placed} {
                 lappend edges $x [expr {$x + [rule cont]}]
             } else {
                 set length [tcl::mathfunc::max {*}[lmap {band part} $what {dict get $part length}]]
-                lappend edges [expr {$x - $length / 2}] [expr {$x + $length / 2}]
+                # as draw_gate lays poly: from x less half the length, the whole length long
+                lappend edges [expr {$x - $length / 2}] [expr {$x - $length / 2 + $length}]
             }
         }
         lappend result [list [lindex $one 0] [lindex $two 0] [expr {[lindex $edges 2] - [lindex $edges 1]}]]
