@@ -155,7 +155,7 @@ signoff's abutment check stacks single-height rows against a double-height cell,
    * - ``make arrays-drc``
      - runs ``signoff run signoff/arrays.toml --only drc``
 
-In ``make wells`` at commit 2b7e1f0 the least distances over the cell and its 58 arrays were:
+In ``make wells`` at commit 0211261 (the eight-core CI run of that commit) the least distances over the cell and its 58 arrays were:
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,12 @@ In ``make wells`` at commit 2b7e1f0 the least distances over the cell and its 58
      - 0.50
      - the end tie, in the cell
 
-The kit's deck passed all 58 arrays in the same commit's ``make arrays-drc``.
+The kit's deck passed all 58 arrays in the same run's ``make arrays-drc``.
 
 Faults
 ------
 
-Two planted faults in ``tests/faults/`` guard the form. Each is a ``[[fault]]`` of ``signoff/flare.toml`` whose command, ``make wells``, rebuilds the cells and arrays from the patched generator and runs the check, which must fail.
+Two planted faults in ``tests/faults/`` guard the form. Each is a ``[[fault]]`` of ``signoff/flare.toml`` whose command, ``make wells``, rebuilds the cells and arrays from the patched generator and runs the check, which must fail. The figures below are from ``make wells`` with each patch applied to commit 0211261.
 
 .. list-table::
    :header-rows: 1
