@@ -388,7 +388,7 @@ The form in which the generator draws the hardened cells, as ``flare_alarm_1`` w
    * - 18
      - The latch powered up cleared at the slow corner (ss, 1.08 V, 125 C) on ramps of 10 us and longer, whatever the length of the first stage's p devices from 0.13 um to 0.50 um. It powered up set on ramps of 1 us or less and at typ and cold.
      - serious
-     - On a slow ramp the loop decides near 0.1 V on leakage, and in the kit's slow models a p device of 0.2 um to 0.6 um leaks more than one of 0.13 um, while a longer n device leaks more. Lengthening the first stage's p devices set the latch only from 0.80 um on, and 1.50 um held 200 samples at the slow corner on a 10 ms ramp but made the clear 4.07 ns at typ. The first stage's series n devices on its ``store & CLR_N`` paths are 0.225 um long instead (``skew_n_l``), and its p devices are at the kit minimum. On the schematic, nominal, lengths from 0.145 um to 0.305 um set the latch on both ramps at every corner, and 0.225 um is their middle; 0.140 um fails the slow ramp at typ and slow, and 0.310 um the fast ramp at typ. At 0.225 um, 100 samples of the tail bench at typ, slow and cold and 200 samples at slow on the 10 ms ramp all set. These sizing runs were made on the schematic and are not kept in the project.
+     - On a slow ramp the loop decides near 0.1 V on leakage, and in the kit's slow models a p device of 0.2 um to 0.6 um leaks more than one of 0.13 um, while a longer n device leaks more. Lengthening the first stage's p devices set the latch only from 0.80 um on, and 1.50 um held 200 samples at the slow corner on a 10 ms ramp but made the clear 4.07 ns at typ. The first stage's series n devices on its ``store & CLR_N`` paths are 0.225 um long instead (``skew_n_l``), and its p devices are at the kit minimum. On the schematic, nominal, lengths from 0.145 um to 0.305 um set the latch on both ramps at every corner in the power-up deck, and 0.225 um is their middle; 0.140 um fails the slow ramp at typ and slow. The deck's failure of the 1 ns ramp at typ from 0.310 um comes from its coarse time step over that ramp: with the step held to 5 ps the latch sets up to 0.395 um. Over mismatch at the slow corner, samples fail at 0.150 um on the 10 ms ramp and from 0.325 um on the 1 ns ramp with the short step. At 0.225 um, 100 samples of the tail bench at typ, slow and cold and 200 samples at slow on the 10 ms ramp all set. These sizing runs were made on the schematic and are not kept in the project.
      - ``powerup`` (the extracted latch on a 1 ns and a 10 ms ramp at every corner) and ``alarm_powerup_tail`` (100 samples on a 10 us ramp at cold)
    * - 19
      - The well-spacing check passes merged wells. A floating NWell overlapping an island by 0.3 um, or a ``VDD`` NWell reaching onto one, is not a space, and once merged the island shares the other well's net.
