@@ -120,15 +120,25 @@ def um_to_dbu(value, dbu):
     return int(count)
 
 
+def drawn(layout, cell, numbers, name):
+    layer, datatype = numbers[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+# the p-well isolated by nBuLay inside a hole of the NWell, as the kit deck derives it
+def isolated(nwell, nbulay_drawn):
+    nwell_holes = nwell.holes() - nwell
+    return nbulay_drawn & nwell_holes
+
+
 def derive(layout, cell, numbers):
     dbu = Fraction(repr(layout.dbu))
 
     def region(name):
-        layer, datatype = numbers[name]
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(cell.begin_shapes_rec(index))
+        return drawn(layout, cell, numbers, name)
 
     def texts(name):
         layer, datatype = numbers[name]
@@ -147,8 +157,7 @@ def derive(layout, cell, numbers):
     digisub_gap = digisub - digisub.sized(-um_to_dbu(DIGISUB_EDGE_UM, dbu))
     pwell = chip - region("pwell_block") - nwell - digisub_gap
     nwell_ring = nwell.with_holes(1, None, False) - region("nbulay_drw")
-    nwell_holes = nwell.holes() - nwell
-    isolated_pwell = region("nbulay_drw") & nwell_holes
+    isolated_pwell = isolated(nwell, region("nbulay_drw"))
     pwell_substrate = (pwell - isolated_pwell) + nwell_ring
 
     down = um_to_dbu(SIZE_DOWN_UM, dbu)

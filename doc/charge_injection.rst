@@ -73,6 +73,33 @@ ngspice continues the depletion charge of a sidewall junction in forward bias wi
 
 A deck with islands finds its operating point by a fixed ladder of ten gmin steps, because the plain Newton iteration and the adaptive ladder accept points with the wells forward-biased. It integrates with Gear. Decks without islands keep ngspice's defaults, so the sensor figures are unchanged.
 
+Drawn wells
+-----------
+
+For every cell of the hardened family the generator also writes a well map, ``build/wells/CELL.wells``. After a comment line that names the generator, it holds one line ``NET KIND X Y`` for each isolated well, where ``X`` and ``Y`` are the centre in um of the box that the generator drew for the island or the p-well's hole. ``benches/well_junctions.py`` measures the mapped wells in the cell's GDS:
+
+::
+
+   $PYTHON_EXE benches/well_junctions.py FILE.gds FILE.wells [--cell TOP]
+
+The GDS is read as the well-spacing check reads it (Hardened cells, Well-spacing check). An ``nwell`` point selects the merged NWell region that holds it, and a ``pwell`` point the isolated p-well that holds it, which is the drawn ``nBuLay`` inside a hole of the NWell. A point on a well's edge lies in no well. The script prints one line for each net and kind, in the order of the map:
+
+.. code-block:: text
+
+   NET KIND AREA_UM2 PERIMETER_UM
+   note: NET KIND sums N wells
+
+Area and perimeter have four decimals. A net with more than one well of a kind gets their sums, followed by the note.
+
+An NWell is on ``VDD`` when its ties reach a ``VDD`` label through contacts and metal, with the ``VDD`` and ``VSS`` labels joined as in the well-spacing check. The script prints no figures and exits 1 with one line on the standard error when:
+
+- the GDS or the map is missing or cannot be read, or the map has a line that is not ``NET KIND X Y`` or no line at all
+- a kind is neither ``nwell`` nor ``pwell``
+- a net and kind are given twice at one point or in one well
+- a point lies in no well of its kind, or an ``nwell`` point lies in the NWell of ``VDD``
+- points of two nets lie in one well
+- an NWell that is not on ``VDD``, or an isolated p-well, holds no point
+
 Every junction
 --------------
 

@@ -36,6 +36,9 @@ namespace eval flare::cells::hardened {
     variable widest {p1 1120 n1 740 island 900 pwell 1150}
     variable landings {}
 
+    # {net kind x y} of every isolated well, a point at its centre in nm
+    variable wells {}
+
     # the least strap height that meets M1.d at a contact's width
     variable least_strap 565
 }
@@ -784,9 +787,11 @@ proc flare::cells::hardened::tile {stage island_left bus ring_side} {
 
     dict create terminals $terminals \
         island [list $island_left $island_right] \
+        island_rows [list $island_bottom $island_top] \
         buried [list $buried_left $buried_right] \
         rows [list $buried_bottom $buried_top] \
         hole [list $hole_left $hole_right] \
+        hole_rows [list $hole_bottom $hole_top] \
         jumpers [list $kp_spine $spine] \
         output [list $output $pin_x $y_cross]
 }
@@ -826,6 +831,7 @@ proc flare::cells::hardened::mirror {result axis shape_count landing_count} {
 proc flare::cells::hardened::draw {params circuit} {
     namespace path ::flare::layout
     variable landings {}
+    variable wells {}
     reset
     set cut [rule cont]
     set stages [stages $params $circuit]
@@ -915,6 +921,15 @@ proc flare::cells::hardened::draw {params circuit} {
         }
         dict set result mirrored $mirrored
         lappend results $result
+
+        # well map points at the centres of the island and the p-well's hole
+        foreach {net kind columns rows} [list \
+                [dict get $stage kp] nwell island island_rows [dict get $stage kn] pwell hole hole_rows] {
+            lassign [dict get $result $columns] left right
+            lassign [dict get $result $rows] bottom top
+            lappend wells [list $net $kind [expr {($left + $right) / 2}] [expr {($bottom + $top) / 2}]]
+        }
+
         dict for {net xs} [dict get $result terminals] {
             dict lappend terminals $net {*}$xs
         }
@@ -1000,4 +1015,16 @@ proc flare::cells::hardened::draw {params circuit} {
     label VDD m1 0 [expr {$top - $rail}] $width [expr {$top + $rail}] power
     label VSS m1 0 [expr {$middle - $rail}] $width [expr {$middle + $rail}] ground
     return $width
+}
+
+# The well map: NET KIND X Y in um for each isolated well the last draw made.
+proc flare::cells::hardened::write_wells {path} {
+    variable wells
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    foreach well $wells {
+        lassign $well net kind x y
+        puts $channel [format "%s %s %.3f %.3f" $net $kind [expr {$x / 1000.0}] [expr {$y / 1000.0}]]
+    }
+    close $channel
 }
