@@ -52,7 +52,7 @@ arrays-drc: arrays
 
 # the kit's reference cells, extracted as the sensors are
 kit-cells:
-	$(STAGE) $(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1
+	$(STAGE) $(SIGNOFF) extract signoff/flare.toml sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dlhr_1 sg13g2_sdfrbp_2
 
 # copies the built views over the committed ones after a change to the generator
 update-views: characterise
@@ -89,7 +89,7 @@ block-report:
 test: extract kit-cells block
 	$(STAGE) $(TCLSH) tests/all.tcl
 
-signoff: characterise block
+signoff: characterise kit-cells block
 	$(STAGE) $(SIGNOFF) run signoff/flare.toml
 
 check: test wells arrays-drc signoff

@@ -109,8 +109,23 @@ proc injection::body {setup state {hit {}}} {
     }
     if {$hit ne ""} {
         lassign $hit junction charge shape
-        lappend lines [hit_line $junction [node $circuit [dict get $junction net]] \
-            [node $circuit [dict get $junction body]] $charge $shape [dict get $family hit]]
+        lappend lines {*}[hit_lines $circuit $junction $charge $shape [dict get $family hit]]
+    }
+    return $lines
+}
+
+# A pair of junctions under one spot is hit at once, each with the full charge.
+proc injection::hit_lines {circuit junction charge shape start} {
+    if {![dict exists $junction parts]} {
+        return [list [hit_line $junction [node $circuit [dict get $junction net]] \
+            [node $circuit [dict get $junction body]] $charge $shape $start]]
+    }
+    set lines {}
+    set index 0
+    foreach part [dict get $junction parts] {
+        set line [hit_line $part [node $circuit [dict get $part net]] \
+            [node $circuit [dict get $part body]] $charge $shape $start]
+        lappend lines [regsub {^ihit} $line "ihit[incr index]"]
     }
     return $lines
 }
@@ -193,76 +208,63 @@ proc injection::note {text} {
     puts "note: $text"
 }
 
-proc injection::main {arguments} {
+# Reads the cell, adds its wells and makes the run folder in SIGNOFF_DIR.
+proc injection::prepare {environment cell family_name islands folder netlist} {
     variable families
-    variable decade
-    variable transients
-
-    set options [options $arguments]
-    set environment [environment]
-    set cell [dict get $options cell]
-    if {![dict exists $families [dict get $options family]]} {
-        fail "unknown cell family [dict get $options family]"
+    if {![dict exists $families $family_name]} {
+        fail "unknown cell family $family_name"
     }
-    set family [dict get $families [dict get $options family]]
-    set circuit [read_subckt [dict get $environment SIGNOFF_NETLIST] $cell]
+    set family [dict get $families $family_name]
+    set circuit [read_subckt $netlist $cell]
     if {[lsort [dict get $circuit ports]] ne [lsort [dict get $family ports]]} {
-        fail "$cell has ports [dict get $circuit ports], the family [dict get $options family] has [dict get $family ports]"
+        fail "$cell has ports [dict get $circuit ports], the family $family_name has [dict get $family ports]"
     }
 
-    set islands {}
     set library {}
-    if {[dict exists $options islands]} {
-        set islands [dict get $options islands]
+    if {[llength $islands] > 0} {
         check_islands $islands [dict get $circuit devices]
+        check_bodies $islands [dict get $circuit devices]
         check_diodes
     }
 
-    set folder [file join [dict get $environment SIGNOFF_DIR] injection]
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder
-    set netlist [dict get $environment SIGNOFF_NETLIST]
     if {[llength $islands] > 0} {
         set library [list ".include [split_library $folder]"]
     }
 
-    set vdd [dict get $environment SIGNOFF_VDD]
     set junctions [junctions [dict get $circuit devices]]
     foreach island $islands {
         lappend junctions [island_junction $island]
     }
-    set setup [dict create cell $cell family $family circuit $circuit vdd $vdd \
-        folder $folder junctions $junctions islands $islands library $library \
-        header [dict get $environment SIGNOFF_HEADER] netlist $netlist]
-    set sample [expr {[dict get $environment SIGNOFF_SEED] ne ""}]
 
     note "states not used: [dict get $family unused]"
     if {[llength $islands] == 0} {
-        note "well junctions: none extracted, and none added for the family [dict get $options family]"
+        note "well junctions: none extracted, and none added for the family $family_name"
     }
     foreach island $islands {
-        set net [dict get $island net]
-        if {[dict get $island kind] eq "nwell"} {
-            set placed "ddnwpsub from $net to VSS"
-        } else {
-            set placed "isolbox from $net to an NWell at VDD over VSS"
-        }
-        set junction [island_junction $island]
-        note "island $net: the kit's $placed, its sidewall capacitances split, w=[dict get $island width] um l=[dict get $island length] um,\
-            hit as [dict get $junction name] ([dict get $junction type] against [dict get $junction body])"
+        note [island_text $island]
     }
     if {[llength $library] > 0} {
         note "island diodes: [lindex $library 0]"
     }
+    return [dict create cell $cell family $family circuit $circuit \
+        vdd [dict get $environment SIGNOFF_VDD] folder $folder junctions $junctions islands $islands \
+        library $library header [file normalize [dict get $environment SIGNOFF_HEADER]] \
+        netlist [file normalize $netlist]]
+}
 
-    # threshold states
-    set every [dict exists $options every]
+# The junctions reverse-biased in the threshold states, each a target with its
+# state, and whether the cell already left its state before a hit. With every,
+# the low-field junctions are printed as lines of their own.
+proc injection::targets {setup {every 0}} {
+    set family [dict get $setup family]
     set hit {}
     set upset_before 0
     foreach state [dict get $family threshold] {
         set result [bias $setup $state]
-        lassign [split_by_bias $junctions [dict get $result voltages] $vdd] state_hit lowfield
+        lassign [split_by_bias [dict get $setup junctions] [dict get $result voltages] [dict get $setup vdd]] state_hit lowfield
         note "state $state: [llength $state_hit] junctions hit, [llength $lowfield] below a tenth of the supply not simulated"
         foreach junction $lowfield {
             if {$every} {
@@ -280,6 +282,29 @@ proc injection::main {arguments} {
             lappend hit [dict create name [label $family $state $junction] state $state junction $junction holds $holds]
         }
     }
+    return [list $hit $upset_before]
+}
+
+proc injection::main {arguments} {
+    variable decade
+    variable transients
+
+    set options [options $arguments]
+    set environment [environment]
+    set cell [dict get $options cell]
+    set islands {}
+    if {[dict exists $options islands]} {
+        set islands [dict get $options islands]
+    }
+    set folder [file join [dict get $environment SIGNOFF_DIR] injection]
+    set setup [prepare $environment $cell [dict get $options family] $islands $folder \
+        [dict get $environment SIGNOFF_NETLIST]]
+    set family [dict get $setup family]
+    set sample [expr {[dict get $environment SIGNOFF_SEED] ne ""}]
+
+    # threshold states
+    set every [dict exists $options every]
+    lassign [targets $setup $every] hit upset_before
     set only [dict get $options only]
     if {[llength $only] > 0} {
         set hit [lmap target $hit {expr {[dict get $target name] in $only ? $target : [continue]}}]

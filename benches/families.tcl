@@ -6,12 +6,15 @@ namespace eval injection {
     # (crossed). The critical charge is the least over the threshold
     # states; a kept state counts the junctions whose hit upsets it.
     #
-    # In sg13g2_dfrbp_1, CLK stays high after the edge that loads D, so the
-    # master holds the state through its clocked keeper and the slave
-    # passes it to Q. This phase needs less charge than CLK low, where the
-    # slave holds, so it is the softer reference. In sg13g2_dlhr_1, GATE
+    # In sg13g2_dfrbp_1 and sg13g2_sdfrbp_2, CLK stays high after the edge
+    # that loads D, so the master holds the state through its clocked keeper
+    # and the slave passes it to Q. This phase needs less charge than CLK
+    # low, where the slave holds, so it is the softer reference, and in it
+    # the master's output transmission gate conducts. In sg13g2_dlhr_1, GATE
     # high loads D and the latch holds it from 1 ns on. The hardened loop
-    # takes its stored state from an initial condition on Q and QB.
+    # takes its stored state from an initial condition on Q and QB. The alarm
+    # latch is set by a SET pulse or cleared by a CLR_N pulse, and then holds
+    # with SET low and CLR_N high.
     #
     # Comments stay out of the table, where Tcl would read them as entries.
     variable families {
@@ -149,6 +152,66 @@ namespace eval injection {
             }
             threshold {stored_0 stored_1}
             unused "RESET_B low (reset) and GATE high (transparent)"
+        }
+
+        sg13g2_sdfrbp_2 {
+            ports {Q Q_N CLK D RESET_B SCD SCE VDD VSS}
+            output Q
+            upset held
+            load 5e-15
+            hit 5e-9
+            settle 5e-9
+            states {
+                stored_0 {
+                    level 0
+                    inputs {
+                        D {0 0}
+                        SCD {0 0}
+                        SCE {0 0}
+                        CLK {0 0 1e-9 0 1.05e-9 1}
+                        RESET_B {0 1}
+                    }
+                }
+                stored_1 {
+                    level 1
+                    inputs {
+                        D {0 1}
+                        SCD {0 0}
+                        SCE {0 0}
+                        CLK {0 0 1e-9 0 1.05e-9 1}
+                        RESET_B {0 1}
+                    }
+                }
+            }
+            threshold {stored_0 stored_1}
+            unused "RESET_B low (reset), SCE high (scan) and CLK held low (the slave holds the state)"
+        }
+
+        flare_alarm {
+            ports {SET CLR_N Q VDD VSS}
+            output Q
+            upset held
+            load 5e-15
+            hit 5e-9
+            settle 5e-9
+            states {
+                stored_0 {
+                    level 0
+                    inputs {
+                        SET {0 0}
+                        CLR_N {0 1 0.2e-9 1 0.25e-9 0 1.2e-9 0 1.25e-9 1}
+                    }
+                }
+                stored_1 {
+                    level 1
+                    inputs {
+                        SET {0 0 0.2e-9 0 0.25e-9 1 1.2e-9 1 1.25e-9 0}
+                        CLR_N {0 1}
+                    }
+                }
+            }
+            threshold {stored_0 stored_1}
+            unused "SET high (set) and CLR_N low (clear)"
         }
 
         hardened_loop {

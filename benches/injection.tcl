@@ -40,7 +40,13 @@ namespace eval injection {
     variable parameter_value {('[^']*'|\{[^\}]*\}|[^\s'\{\}()=]+)}
 
     variable bias_share 0.1
+
+    # the laser-mapping paper's rectangular pulses: current, widths, edges
+    variable pulse_current 10e-3
+    variable pulse_widths {600e-12 900e-12}
+    variable pulse_edge 10e-12
     variable transients 0
+    variable benches [file dirname [file normalize [info script]]]
 }
 
 proc injection::fail {message} {
@@ -260,6 +266,17 @@ proc injection::check_islands {islands devices} {
     }
 }
 
+# every body other than the rails is an island with its junction
+proc injection::check_bodies {islands devices} {
+    set nets [lmap island $islands {dict get $island net}]
+    foreach device $devices {
+        set body [dict get $device body]
+        if {$body ni {VDD VSS} && $body ni $nets} {
+            fail "device [dict get $device name] has the body $body, which no island gives a junction"
+        }
+    }
+}
+
 # The island's junction to the rail it sits in: NWell over the substrate
 # (n over VSS) or p-well inside the NWell at VDD (p under VDD).
 proc injection::island_junction {island} {
@@ -270,13 +287,103 @@ proc injection::island_junction {island} {
     return [dict create name $net/well net $net type p body VDD]
 }
 
+# A drawn well gives its own area and perimeter. An island's NWell meets the
+# substrate (ddnwpsub); a p-well meets only its NWell ring and nBuLay
+# (dpwdnw), because the ring's own junction lies between the two supplies.
 proc injection::island_line {index island node} {
     variable split_prefix
+    if {[dict exists $island area]} {
+        set area [format %.6g [dict get $island area]]
+        set perimeter [format %.6g [dict get $island perimeter]]
+        if {[dict get $island kind] eq "nwell"} {
+            return "xisland$index $node VSS ${split_prefix}ddnwpsub ab=${area}p pb=${perimeter}u"
+        }
+        return "xisland$index $node VDD ${split_prefix}dpwdnw aw=${area}p pw=${perimeter}u"
+    }
     set size [format "w=%.6gu l=%.6gu" [dict get $island width] [dict get $island length]]
     if {[dict get $island kind] eq "nwell"} {
         return "xisland$index $node VSS ${split_prefix}ddnwpsub $size"
     }
     return "xisland$index $node VDD VSS ${split_prefix}isolbox $size"
+}
+
+proc injection::island_text {island} {
+    set net [dict get $island net]
+    set junction [island_junction $island]
+    set hit "hit as [dict get $junction name] ([dict get $junction type] against [dict get $junction body])"
+    if {[dict exists $island area]} {
+        if {[dict get $island kind] eq "nwell"} {
+            set placed "ddnwpsub from $net to VSS"
+        } else {
+            set placed "dpwdnw from $net to its NWell ring at VDD"
+        }
+        return "island $net: the kit's $placed, its sidewall capacitances split,\
+            area [dict get $island area] um2 and perimeter [dict get $island perimeter] um [dict get $island source], $hit"
+    }
+    if {[dict get $island kind] eq "nwell"} {
+        set placed "ddnwpsub from $net to VSS"
+    } else {
+        set placed "isolbox from $net to an NWell at VDD over VSS"
+    }
+    return "island $net: the kit's $placed, its sidewall capacitances split,\
+        w=[dict get $island width] um l=[dict get $island length] um, $hit"
+}
+
+# dpwdnw gives its capacitance diode the perimeter less this, in um
+namespace eval injection {
+    variable dpwdnw_perimeter 3.0
+}
+
+# Reads the isolated wells drawn in a GDS, each line NET KIND AREA PERIMETER
+# in um2 and um as benches/well_junctions.py prints them for the cell's well
+# map, with that script's notes passed on.
+proc injection::drawn_islands {gds map} {
+    variable benches
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        fail "PYTHON_EXE is not set, so the drawn wells cannot be read"
+    }
+    set script [file join $benches well_junctions.py]
+    if {[catch {exec $::env(PYTHON_EXE) $script $gds $map 2>@1} output]} {
+        fail "the drawn wells of $gds: [lindex [split [string trim $output] \n] end]"
+    }
+    return [read_wells $output $gds]
+}
+
+proc injection::read_wells {output gds} {
+    variable dpwdnw_perimeter
+    set islands {}
+    set nets {}
+    foreach line [split [string trim $output] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string match "note: *" $line]} {
+            note "$gds: [string range $line 6 end]"
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            fail "the drawn wells of $gds: cannot read '$line'"
+        }
+        lassign $fields net kind area perimeter
+        if {$kind ni {nwell pwell} || ![positive $area] || ![positive $perimeter]} {
+            fail "the drawn wells of $gds: cannot read '$line'"
+        }
+        if {$kind eq "pwell" && $perimeter <= $dpwdnw_perimeter} {
+            fail "the drawn wells of $gds: the p-well $net has a perimeter of $perimeter um, and dpwdnw needs more than $dpwdnw_perimeter um"
+        }
+        if {$net in $nets} {
+            fail "the drawn wells of $gds: the net $net is given twice"
+        }
+        lappend nets $net
+        lappend islands [dict create net $net kind $kind area $area perimeter $perimeter \
+            source "read from $gds by benches/well_junctions.py"]
+    }
+    if {[llength $islands] == 0} {
+        fail "the drawn wells of $gds: no well"
+    }
+    return $islands
 }
 
 proc injection::read_text {file what} {
@@ -698,6 +805,21 @@ proc injection::hit_line {junction node body charge shape start} {
         return "ihit $node $body $wave"
     }
     return "ihit $body $node $wave"
+}
+
+# A rectangular pulse whose charge is the current times the width: the
+# flat top is one edge shorter than the width. It flows as a hit does.
+proc injection::pulse_line {junction node body current width start} {
+    variable pulse_edge
+    if {$width <= $pulse_edge} {
+        fail "a pulse of [format %.6g $width] s is no longer than its edges"
+    }
+    set flat [expr {$width - $pulse_edge}]
+    set wave [format "pulse(0 %.6g %.6g %.6g %.6g %.6g 1)" $current $start $pulse_edge $pulse_edge $flat]
+    if {[dict get $junction type] eq "n"} {
+        return "ipulse $node $body $wave"
+    }
+    return "ipulse $body $node $wave"
 }
 
 # ngspice
