@@ -13,8 +13,10 @@ namespace eval injection {
     # the master's output transmission gate conducts. In sg13g2_dlhr_1, GATE
     # high loads D and the latch holds it from 1 ns on. The hardened loop
     # takes its stored state from an initial condition on Q and QB. The alarm
-    # latch is set by a SET pulse or cleared by a CLR_N pulse, and then holds
-    # with SET low and CLR_N high.
+    # latch holds with SET low and CLR_N high from an initial condition on
+    # its loop, because its isolated wells settle for hundreds of ns after a
+    # set or clear pulse: the first stage's kn is 0.82 V 3.75 ns after a
+    # clear, 0.96 V after 300 ns, and 1.06 V at the operating point.
     #
     # Comments stay out of the table, where Tcl would read them as entries.
     variable families {
@@ -199,15 +201,17 @@ namespace eval injection {
                     level 0
                     inputs {
                         SET {0 0}
-                        CLR_N {0 1 0.2e-9 1 0.25e-9 0 1.2e-9 0 1.25e-9 1}
+                        CLR_N {0 1}
                     }
+                    initial {store 0 store_n 1 Q 0}
                 }
                 stored_1 {
                     level 1
                     inputs {
-                        SET {0 0 0.2e-9 0 0.25e-9 1 1.2e-9 1 1.25e-9 0}
+                        SET {0 0}
                         CLR_N {0 1}
                     }
+                    initial {store 1 store_n 0 Q 1}
                 }
             }
             threshold {stored_0 stored_1}

@@ -19,7 +19,9 @@ namespace eval injection {
     # operating point is found by a fixed ladder of gmin steps, because
     # the plain Newton iteration and the adaptive ladder both accept
     # points with the wells forward-biased and milliamperes from the supply.
-    variable island_options {.option noopiter gminsteps=10 method=gear}
+    # Ten steps left the alarm latch with a pass device from Q to store at
+    # a point from which the first time step failed at typ; twenty do not.
+    variable island_options {.option noopiter gminsteps=20 method=gear}
 
     # isolbox takes its inner p-well as its outer size less 2.1 um
     variable isolbox_margin 2.1

@@ -24,6 +24,8 @@ A hit is the double-exponential current ``I(t) = I0 (exp(-t/tf) - exp(-t/tr))``,
      - 50 ps
      - ``qcrit_ion_fc``
 
+The back-generation bench uses the laser-mapping paper's long pulses instead: rectangular currents of 10 mA for 600 ps and 900 ps. Each has 10 ps edges and a flat top one edge shorter than its width, so its charge is the current times the width, 6 pC and 9 pC. It flows in the same sense as a hit.
+
 An n diffusion collects by pulling its node towards its body, and a p diffusion by pushing its node away from its body, so the source of an n junction draws current out of the node and that of a p junction drives current into it.
 
 Junctions and states
@@ -67,11 +69,13 @@ Islands
      - ``isolbox`` with ``isosub`` on ``NET``, ``NWell`` on ``VDD`` and ``bn`` on ``VSS``
      - ``NET/well``, p under ``VDD``
 
+A drawn cell gives its wells from its layout instead (Drawn wells). Each nwell is then ``ddnwpsub`` with ``ab`` and ``pb`` set to its drawn area and perimeter, and each pwell is ``dpwdnw`` with ``aw`` and ``pw`` set to those of its p-well, from ``NET`` to ``VDD``. The ring's own junction to the substrate lies between the two supplies, so it is left out. ``dpwdnw`` gives its capacitance diode the perimeter less 3 um, so a drawn p-well of 3 um perimeter or less is refused. With islands, every device body other than ``VDD`` and ``VSS`` must be one of them.
+
 A net that no device uses as its body, an nwell under n devices or a pwell under p devices, and a p-well whose width or length is 2.1 um or less or whose width and length add to 5.7 um or less are refused. Below these sizes the ``isolbox`` model's inner well or the perimeter of its capacitance diode turns negative.
 
 ngspice continues the depletion charge of a sidewall junction in forward bias with the coefficient of the bottom junction, so the charge jumps where the forward bias passes ``FC`` times the sidewall potential, and a transient that crosses the jump stops with a time step too small. The jump is ``CJSW pj (F1(VJ, M) - F1(PHP, MJSW))``, which the parameters of the kit's ``ddnwpsub`` make 1.7 fC at 0.255 V forward bias. The bench therefore writes ``flare_diodes.lib`` into its run folder from the kit's ``diodes.lib`` each time it runs. Each diode whose model has a sidewall capacitance is followed by a second diode that carries that capacitance as a bottom junction (``cj``, ``m`` and ``vj`` from ``cjsw``, ``mjsw`` and ``php``, with the perimeter as its area), and every other line is the kit's. The copy is equivalent wherever ngspice is right, which ``tests/hardened_bench.test`` compares, and one test there shows the kit's own ``ddnwpsub`` still stopping at the jump. The kit's diode corners all load the same ``diodes.lib``, so the islands do not depend on the corner.
 
-A deck with islands finds its operating point by a fixed ladder of ten gmin steps, because the plain Newton iteration and the adaptive ladder accept points with the wells forward-biased. It integrates with Gear. Decks without islands keep ngspice's defaults, so the sensor figures are unchanged.
+A deck with islands finds its operating point by a fixed ladder of twenty gmin steps, because the plain Newton iteration and the adaptive ladder accept points with the wells forward-biased. With ten steps, the alarm latch under the ``backgen_pass`` fault stopped at its first time step at typ. It integrates with Gear. Decks without islands keep ngspice's defaults, so the sensor figures are unchanged.
 
 Drawn wells
 -----------
@@ -99,6 +103,8 @@ An NWell is on ``VDD`` when its ties reach a ``VDD`` label through contacts and 
 - a point lies in no well of its kind, or an ``nwell`` point lies in the NWell of ``VDD``
 - points of two nets lie in one well
 - an NWell that is not on ``VDD``, or an isolated p-well, holds no point
+
+``benches/hits_alarm.tcl`` and ``benches/backgen_alarm.tcl`` run the script on the cell's GDS and map from ``--layout`` and ``--wells`` and print each island's area and perimeter with the file and script it came from. A line they cannot read, a net given twice and a missing ``PYTHON_EXE`` fail the bench.
 
 Every junction
 --------------
@@ -147,12 +153,59 @@ Families
      - ``Q``
      - ``stored_0``, ``stored_1``, loaded with ``GATE`` high and then closed
      - held 5 ns after the hit
+   * - ``sg13g2_sdfrbp_2``
+     - ``Q``
+     - as ``sg13g2_dfrbp_1``, with ``SCE`` and ``SCD`` low
+     - held 5 ns after the hit
    * - ``hardened_loop``
      - ``Q``
      - ``stored_0``, ``stored_1``, set by an initial condition on ``Q`` and ``QB``
      - held 5 ns after the hit
+   * - ``flare_alarm``
+     - ``Q``
+     - ``stored_0``, ``stored_1``, held with ``SET`` low and ``CLR_N`` high from an initial condition on ``store``, ``store_n`` and ``Q``, because its wells settle for hundreds of nanoseconds after a pulse
+     - held 5 ns after the hit
 
 ``kit_majority`` is the majority of two ``sg13g2_nand2_1`` and one ``sg13g2_o21ai_1``, which the study flattens from the kit's transistor netlist into its own run folder.
+
+Alarm latch benches
+-------------------
+
+``benches/hits_alarm.tcl`` (``hits_alarm``) runs the search above on three cells in one run at the same corner: the extracted latch with its drawn wells, the kit latch it is judged against (``--against``), and the kit cell nearest it in area (``--nearest``), both extracted by ``make kit-cells`` into ``--kit-netlists``. Each cell is screened at twice its own reference charge and its three weakest are bisected over the decade below. A least charge outside that decade, or no upset at the screen, stops the bench rather than give a bound as a figure. ``--pairs`` names junctions that lie under one spot, ``A+B`` separated by commas; in each state where both are reverse-biased the pair is also hit, each junction with the full charge, and searched like any other target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``qcrit_fc``
+     - least laser charge of the latch over every junction and pair, in fC
+   * - ``reference_fc``
+     - the same for the ``--against`` cell
+   * - ``ratio``
+     - ``qcrit_fc`` over ``reference_fc``
+   * - ``nearest_fc``, ``nearest_ratio``
+     - the same for the ``--nearest`` cell, printed only
+   * - ``latch_transients``, ``transients``
+     - ngspice transients of the latch, and of the whole run
+
+The bench also prints the weakest state and junction of each cell.
+
+``benches/backgen_alarm.tcl`` (``backgen_alarm``) hits the slave side of the latch with each long pulse. The slave side is every junction, wells included, on the nets of ``--slave``. In each threshold state, the bench first runs the cell without a pulse and fails unless the loop net ``--loop`` holds the state's level at the pulse time and 5 ns later. Each slave junction reverse-biased by more than a tenth of the supply is then hit with each pulse, and a run counts as a flip when the loop net is on the other side of half the supply 5 ns after the pulse ends. A loop net off its level before the pulse fails the bench. The same is done on the kit flip-flop ``--kit``, with its slave nets ``--kit-slave`` and its master's output ``--kit-loop``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``flips``
+     - runs that left the latch's loop changed
+   * - ``hits``
+     - runs on the latch with a pulse
+   * - ``reference_flips``, ``reference_hits``
+     - the same on the kit flip-flop
+   * - ``latch_transients``, ``transients``
+     - ngspice transients of the latch, and of the whole run
 
 Options and figures
 -------------------

@@ -399,17 +399,17 @@ The form in which the generator draws the hardened cells, as ``flare_alarm_1`` w
      - The netlists that the power-up and back-generation benches use have no well junctions. The kit's diode models give 10 fF to 16 fF for each p-well and island. Adding them changed no power-up outcome in the reviewer's runs.
      - minor
      - The benches take each well's junction from the drawn layout.
-     - the critical-charge and back-generation benches of the latch (``flare:spec:alarm_hardening``, ``flare:spec:alarm_backgen``)
+     - ``hits_alarm`` and ``backgen_alarm``, which read each island's and p-well's area and perimeter from the latch's GDS (``benches/well_junctions.py``, ``tests/well_junctions.test``); the power-up benches still run without well junctions
    * - 21
      - The loop's two p-wells share one bar of ring NWell at the 0.62 um minimum, so one spot on the bar reaches both loop stages' isolated wells.
      - minor
-     - The bar stays, because each hole keeps its own ring and the architecture lets the loop share its ``nBuLay``. The hit bench treats the shared ``nBuLay`` as one node and hits the bar.
-     - ``flare:spec:alarm_hardening``
+     - The bar stays, because each hole keeps its own ring and the architecture lets the loop share its ``nBuLay``. The hit bench treats the shared ``nBuLay`` as one node and hits the bar. As built, the ring and ``nBuLay`` are ``VDD``, so a spot on the bar is modelled as a hit on both loop p-wells at once, each with the full charge.
+     - ``alarm_hardening`` (the pair ``first_kn/well+second_kn/well`` of ``hits_alarm``, not among the three weakest at any corner)
    * - 22
      - The master and slave sides sit at the rule minimum. The second stage's island and the output stage's were 1.80 um apart, and in a block the ``nBuLay`` that the deck generates under the upper NWell runs under both sides.
      - minor
-     - The islands of a mirrored stage and the next stage are now 2.00 um apart. The back-generation bench also hits the two sides' junctions together.
-     - ``flare:spec:alarm_backgen``
+     - The islands of a mirrored stage and the next stage are now 2.00 um apart. The back-generation bench also hits the two sides' junctions together. As built, the pair is hit by the critical-charge bench instead, because a 10 mA pulse on a loop junction flips the loop by itself and says nothing of back-generation.
+     - ``alarm_hardening`` (the pair ``second_kp/well+output_kp/well`` of ``hits_alarm``) and ``alarm_backgen``
    * - 23
      - The architecture asks to keep every merged ``VDD`` NWell region under 2.99 um or to merge the drawn ``nBuLay`` with the generated one. The upper NWell with a flipped row above is 4.06 um tall.
      - minor

@@ -124,6 +124,63 @@ The latch powers up set. On a slow ramp the loop decides near 0.1 V, where only 
 
 The cell is 48.48 um by 7.56 um, 366.51 um2 (signoff's lvs figure in the CI run of commit 0211261), against 8.64 um by 3.78 um, 32.66 um2, for ``sg13g2_dlhr_1``, 11.2 times its area. signoff's drc, lvs, pex, lef and original checks pass on it.
 
+Hardness
+--------
+
+``hits_alarm`` hits every reverse-biased junction of the extracted latch, and every island and p-well with the area and perimeter drawn in its GDS, in both stored states with ``SET`` low and ``CLR_N`` high, and finds the least laser charge that leaves ``Q`` changed 5 ns later (Charge-injection bench, Alarm latch benches). Two pairs of wells are also hit together, each with the full charge: the loop's two p-wells, which share a 0.62 um ring bar, and the second and output islands, 2.0 um apart. The same run finds the figure for ``sg13g2_dlhr_1``, against which the specification judges the latch, and for ``sg13g2_sdfrbp_2``, the kit's latch or flip-flop nearest it in area (72.58 um2), so that the wells' benefit is not read as the benefit of size. The figures are from SIGNOFF_RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 18 18 20
+
+   * - Corner
+     - ``flare_alarm_1`` (fC), weakest
+     - ``sg13g2_dlhr_1`` (fC)
+     - ``sg13g2_sdfrbp_2`` (fC)
+     - Ratio to each
+   * - typ
+     - 184.6, ``stored_0:first_kn/n``
+     - 24.85
+     - 26.23
+     - 7.43, 7.04
+   * - slow
+     - 126.5, ``stored_0:first_kn/n``
+     - 16.64
+     - 17.98
+     - 7.60, 7.04
+   * - cold
+     - 126.5, ``stored_0:first_kn/n``
+     - 17.59
+     - 18.30
+     - 7.19, 6.91
+
+The weakest junction is the first stage's ``kn`` node with the latch cleared: a hit pulls ``kn`` low, and the shunt NS, whose gate is at ``VDD``, pulls ``store_n`` down after it. Neither pair was among the three weakest at any corner. ``alarm_hardening`` and its stretch row hold at every corner. The run took 177, 188 and 183 transients at typ, slow and cold, of which 65, 66 and 63 on the latch.
+
+``backgen_alarm`` hits the slave side, the output stage's junctions, its two wells and ``Q``, with rectangular 10 mA pulses of 600 ps and 900 ps in both stored states, and counts the runs whose loop has changed 5 ns after the pulse. The same bench on the extracted ``sg13g2_dfrbp_1``, with ``CLK`` high so that its master's output transmission gate conducts, hits the nets after that gate and watches the master's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Latch loop flips (runs)
+     - ``sg13g2_dfrbp_1`` master flips (runs)
+     - Transients
+   * - typ
+     - 0 (12)
+     - 4 (20)
+     - 40
+   * - slow
+     - 0 (12)
+     - 4 (22)
+     - 42
+   * - cold
+     - 0 (12)
+     - 4 (20)
+     - 40
+
+The flip-flop's master flips on the hits of its slave node ``net5`` in both states with both pulses, so the bench sees back-generation where a transmission gate joins the two sides, and ``backgen_reference`` holds it to at least one flip at typ. In each of the latch's states two to four of its six slave junctions lie below a tenth of the supply, such as the output p-well against its ring while ``Q`` is high, and are printed as not simulated. The fault ``backgen_pass`` adds an n device with its gate on ``VDD`` from ``Q`` to ``store``; with it, a hit on the output island's well pulls ``store`` low through the device while the latch is set, and ``alarm_backgen`` fails.
+
 Well-spacing check
 ------------------
 
@@ -214,4 +271,4 @@ Two planted faults in ``tests/faults/`` guard the form. Each is a ``[[fault]]`` 
 Open items
 ----------
 
-The latch's Liberty, its Verilog delays and its place in the block come with its characterisation, and its critical charge and back-generation benches with its hardness work. Until then ``signoff/pending`` holds its liberty and arcs items, the block's use of it, and the rows ``alarm_hardening`` and ``alarm_backgen``.
+The latch's Liberty, its Verilog delays and its place in the block come with its characterisation. Until then ``signoff/pending`` holds its liberty and arcs items and the block's use of it.

@@ -316,5 +316,20 @@ test alarm-6.3 "a loop that leaves its level before the pulse fails" -body {
     failure {count_with 0 {Q/n 0.0 Q/p 0.0} {Q/p 1.2}}
 } -output "*" -match glob -result {1 {FLARE INJECTION} {latch: the loop net store left its level in state held before the pulse on Q/p}}
 
+test alarm-6.4 "a pulse run that fails in ngspice fails the count" -body {
+    set setup [dict create cell latch vdd 1.2 junctions {{name Q/n net Q type n body VSS}} \
+        family {threshold {held} states {held {level 0}}}]
+    set stubs [list \
+        injection::prepare {environment cell family islands folder netlist} [list return $setup] \
+        injection::bias {setup state} {dict create voltages {Q 0.6 VSS 0} holds 1} \
+        backgen::run {setup state loop {pulse {}}} {
+            if {$pulse ne ""} {
+                injection::fail "deck run0003.sp: crawled: the transient needed more than 20000 points"
+            }
+            dict create before 0.0 after 0.0
+        }]
+    failure {stubbed $stubs {backgen::count {} latch flare_alarm {} latch.spice {Q} store folder}}
+} -output "*" -match glob -result {1 {FLARE INJECTION} {deck run0003.sp: crawled*}}
+
 file delete -force $scratch
 cleanupTests

@@ -230,7 +230,7 @@ proc second_hit {folder charge} {
     set peak [expr {$charge * 1e-15 / (400e-12 - 20e-12)}]
     set lines [list "* second simulation of the triple-well inverter hit on kn/n" \
         ".include $header" ".include $library" ".include $netlist" \
-        ".option noopiter gminsteps=10 method=gear" \
+        ".option noopiter gminsteps=20 method=gear" \
         "vsupply VDD 0 1.2" "vground VSS 0 0" "vinput A 0 0" \
         "xcell A Y VDD VSS flare_hardened_inverter_triple" "cout Y 0 5f"]
     foreach island [split [hardened::islands [flare::circuit::build [hardened::committed_params inverter triple] test]] ,] {

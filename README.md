@@ -21,7 +21,7 @@ The characteriser under `characterise/` simulates each extracted sensor in ngspi
 
 ## Benches
 
-The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags and alarm latches not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats a 10 us ramp on 100 mismatch samples of each sensor and of the latch at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall.
+The sign-off runs the project's benches under `benches/` on the extracted netlists at every corner. `benches/charge_injection.tcl` finds each class's critical charge, over 30 mismatch samples too, and is described in `doc/charge_injection.rst`. `benches/quiet_s1.sp` to `quiet_s3.sp` step either rail by 10 % and count the flags raised, and `benches/powerup.sp` counts the flags and alarm latches not set after a fast and a slow supply ramp. `benches/powerup_tail.tcl` repeats a 10 us ramp on 100 mismatch samples of each sensor and of the latch at the cold corner, where signoff samples no mismatch. For the hardened stages the charge-injection bench adds each isolated well's junction from the kit's diode models, and `benches/hardened_levels.tcl` measures a stage's low output level and fall. For the alarm latch, `benches/hits_alarm.tcl` finds its least critical charge beside `sg13g2_dlhr_1` and the kit flip-flop nearest in area, and `benches/backgen_alarm.tcl` hits its output side with the laser-mapping paper's long pulses and counts loop flips, with the same bench on `sg13g2_dfrbp_1` to show the effect. Both take each isolated well's area and perimeter from the latch's GDS through `benches/well_junctions.py`.
 
 ## Block
 
