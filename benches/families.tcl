@@ -16,7 +16,7 @@ namespace eval injection {
     # latch holds with SET low and CLR_N high from an initial condition on
     # its loop, because its isolated wells settle for hundreds of ns after a
     # set or clear pulse: the first stage's kn is 0.82 V 3.75 ns after a
-    # clear, 0.96 V after 300 ns, and 1.06 V at the operating point.
+    # clear, 0.96 V after 300 ns, and 1.04 V at the operating point.
     #
     # Comments stay out of the table, where Tcl would read them as entries.
     variable families {

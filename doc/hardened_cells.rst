@@ -127,7 +127,7 @@ The cell is 48.48 um by 7.56 um, 366.51 um2 (signoff's lvs figure in the CI run 
 Hardness
 --------
 
-``hits_alarm`` hits every reverse-biased junction of the extracted latch, and every island and p-well with the area and perimeter drawn in its GDS, in both stored states with ``SET`` low and ``CLR_N`` high, and finds the least laser charge that leaves ``Q`` changed 5 ns later (Charge-injection bench, Alarm latch benches). Two pairs of wells are also hit together, each with the full charge: the loop's two p-wells, which share a 0.62 um ring bar, and the second and output islands, 2.0 um apart. The same run finds the figure for ``sg13g2_dlhr_1``, against which the specification judges the latch, and for ``sg13g2_sdfrbp_2``, the kit's latch or flip-flop nearest it in area (72.58 um2), so that the wells' benefit is not read as the benefit of size. The figures are from SIGNOFF_RUN.
+``hits_alarm`` hits every reverse-biased junction of the extracted latch, and every island and p-well with the area and perimeter drawn in its GDS, in both stored states with ``SET`` low and ``CLR_N`` high, and finds the least laser charge that leaves ``Q`` changed 5 ns later (Charge-injection bench, Alarm latch benches). Each state is held from the operating point, because the isolated wells settle for hundreds of nanoseconds after a set or clear. Two pairs of wells are also hit together, each with the full charge: the loop's two p-wells, which share a 0.62 um ring bar, and the second and output islands, 2.0 um apart. The same run finds the figure for ``sg13g2_dlhr_1``, against which the specification judges the latch, and for ``sg13g2_sdfrbp_2``, the kit's latch or flip-flop nearest it in area (72.58 um2), so that the wells' benefit is not read as the benefit of size. The figures are from SIGNOFF_RUN.
 
 .. list-table::
    :header-rows: 1
@@ -144,17 +144,21 @@ Hardness
      - 26.23
      - 7.43, 7.04
    * - slow
-     - 126.5, ``stored_0:first_kn/n``
+     - 133.5, ``stored_0:first_kn/n``
      - 16.64
      - 17.98
-     - 7.60, 7.04
+     - 8.02, 7.43
    * - cold
-     - 126.5, ``stored_0:first_kn/n``
+     - 140.9, ``stored_0:first_kn/n``
      - 17.59
      - 18.30
-     - 7.19, 6.91
+     - 8.01, 7.70
 
-The weakest junction is the first stage's ``kn`` node with the latch cleared: a hit pulls ``kn`` low, and the shunt NS, whose gate is at ``VDD``, pulls ``store_n`` down after it. Neither pair was among the three weakest at any corner. ``alarm_hardening`` and its stretch row hold at every corner. The run took 177, 188 and 183 transients at typ, slow and cold, of which 65, 66 and 63 on the latch.
+The weakest junction is the first stage's ``kn`` node with the latch holding a 0: a hit pulls ``kn`` low, and the shunt NS, whose gate is at ``VDD``, pulls ``store_n`` down after it. Neither pair was among the three weakest at any corner, and each is hit in one state only, because in the other one of its wells lies below a tenth of the supply. ``alarm_hardening`` and its stretch row hold at every corner. The run took 170, 183 and 175 transients at typ, slow and cold, of which 58, 61 and 55 on the latch.
+
+A hit soon after a clear needs less. 3.75 ns after a clear pulse, ``first_kn`` is at 0.82 V instead of the 1.04 V it holds, and 0.97 times the typical figure flips the latch. The bench does not search that case, and ``signoff/pending`` lists it with its test.
+
+``tests/hits_confirm.test`` checks the typical figure with a deck written apart from the bench, ``tests/cases/hits_alarm/confirm.sp``, on the kit's own diode models: 0.97 times 184.6 fC leaves ``Q`` at 0.1 mV and 1.03 times drives it to 1.20 V, 5 ns after the hit.
 
 ``backgen_alarm`` hits the slave side, the output stage's junctions, its two wells and ``Q``, with rectangular 10 mA pulses of 600 ps and 900 ps in both stored states, and counts the runs whose loop has changed 5 ns after the pulse. The same bench on the extracted ``sg13g2_dfrbp_1``, with ``CLK`` high so that its master's output transmission gate conducts, hits the nets after that gate and watches the master's output.
 
@@ -167,19 +171,19 @@ The weakest junction is the first stage's ``kn`` node with the latch cleared: a 
      - ``sg13g2_dfrbp_1`` master flips (runs)
      - Transients
    * - typ
-     - 0 (12)
+     - 0 (8)
      - 4 (20)
-     - 40
+     - 36
    * - slow
-     - 0 (12)
+     - 0 (8)
      - 4 (22)
-     - 42
+     - 38
    * - cold
-     - 0 (12)
+     - 0 (8)
      - 4 (20)
-     - 40
+     - 36
 
-The flip-flop's master flips on the hits of its slave node ``net5`` in both states with both pulses, so the bench sees back-generation where a transmission gate joins the two sides, and ``backgen_reference`` holds it to at least one flip at typ. In each of the latch's states two to four of its six slave junctions lie below a tenth of the supply, such as the output p-well against its ring while ``Q`` is high, and are printed as not simulated. The fault ``backgen_pass`` adds an n device with its gate on ``VDD`` from ``Q`` to ``store``; with it, a hit on the output island's well pulls ``store`` low through the device while the latch is set, and ``alarm_backgen`` fails.
+The flip-flop's master flips on the hits of its slave node ``net5`` in both states with both pulses, so the bench sees back-generation where a transmission gate joins the two sides, and ``backgen_reference`` holds it to at least one flip at typ. In each of the latch's states four of its six slave junctions lie below a tenth of the supply and are printed as not simulated: with ``Q`` low the output island sits 0.08 V above it through the shunt PS, and with ``Q`` high the output p-well sits 0.09 V below its ring. The fault ``backgen_pass`` adds an n device with its gate on ``VDD`` from ``Q`` to ``store``; with it, a hit on the output island's well pulls ``store`` low through the device while the latch is set, and ``alarm_backgen`` fails.
 
 Well-spacing check
 ------------------

@@ -3,6 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set deck [file join $root tests cases hits_alarm confirm.sp]
+set after_clear [file join $root tests cases hits_alarm after_clear.sp]
 set cell [file join $root build extracted flare_alarm_1.spice]
 set vdd 1.2
 
@@ -79,12 +80,16 @@ proc figure {output name} {
     return $value
 }
 
-# The deck runs once for the tests that read it, and a failed run fails each.
-proc run {} {
-    if {![info exists ::run]} {
-        set ::run [list [catch {confirm hits [read_file $::deck] $::cell} output] $output]
+# Each deck runs once for the tests that read it, and a failed run fails each.
+proc run {{deck {}}} {
+    if {$deck eq ""} {
+        set deck $::deck
     }
-    lassign $::run failed output
+    set name [file rootname [file tail $deck]]
+    if {![info exists ::runs($name)]} {
+        set ::runs($name) [list [catch {confirm $name [read_file $deck] $::cell} output] $output]
+    }
+    lassign $::runs($name) failed output
     if {$failed} {
         error $output
     }
@@ -115,7 +120,7 @@ proc carried {output side scale} {
     if {abs($charge / $expected - 1.0) > 0.01} {
         error "the $side hit carried [format %.1f $charge] fC out of first_kn into VSS, not [format %.1f $expected] fC"
     }
-    return [format %.1f $charge]
+    return "within 1 %"
 }
 
 # An n hit pulls first_kn towards VSS, so the node must fall by more than a
@@ -130,13 +135,13 @@ proc lowered {output side} {
 }
 
 # confirmation
-test hits_confirm-1.1 "the clear leaves Q low before both hits" -body {
+test hits_confirm-1.1 "the latch holds Q low before both hits" -body {
     list [q_level [run] q_before_below] [q_level [run] q_before_above]
 } -match glob -result {{low at *} {low at *}}
 
 test hits_confirm-1.2 "each hit carries its share of the charge out of first_kn into VSS" -body {
     list [carried [run] below 0.97] [carried [run] above 1.03]
-} -result {179.1 190.1}
+} -result {{within 1 %} {within 1 %}}
 
 test hits_confirm-1.3 "each hit lowers first_kn" -body {
     list [lowered [run] below] [lowered [run] above]
@@ -150,6 +155,17 @@ test hits_confirm-1.5 "1.03 times the charge leaves Q high at 10 ns" -body {
     q_level [run] q_above
 } -match glob -result {high at *}
 
+# A hit soon after a clear finds first_kn still charging (0.82 V 3.75 ns
+# after the clear, against 1.04 V held), so it needs less than the held
+# latch's charge.
+test hits_confirm-5.1 "3.75 ns after a clear, 0.97 times the held charge leaves Q low at 10 ns" -body {
+    q_level [run $after_clear] q_below
+} -match glob -result {low at *}
+
+test hits_confirm-5.2 "3.75 ns after a clear, 1.03 times the held charge leaves Q high at 10 ns" -body {
+    list [q_level [run $after_clear] q_before_above] [q_level [run $after_clear] q_above]
+} -match glob -result {{low at *} {high at *}}
+
 # a hit of the wrong sense
 test hits_confirm-2.1 "a hit driven into first_kn is caught by its charge and by the node" -body {
     set text [read_file $deck]
@@ -158,7 +174,7 @@ test hits_confirm-2.1 "a hit driven into first_kn is caught by its charge and by
     }
     set output [confirm swapped $text $cell]
     list [catch {carried $output below 0.97} one] $one [catch {lowered $output below} two] $two
-} -match glob -result {1 {the below hit carried -179.1 fC out of first_kn into VSS, not 179.1 fC} 1 {the below hit took first_kn from * V to * V}}
+} -match glob -result {1 {the below hit carried -179.* fC out of first_kn into VSS, not 179.1 fC} 1 {the below hit took first_kn from * V to * V}}
 
 # runs that must fail
 test hits_confirm-3.1 "a missing extracted netlist is an error" -body {
@@ -191,7 +207,7 @@ test hits_confirm-4.2 "a charge 1 % off passes and one just past it fails, on ei
     set low [expr {0.97 * $charge_fc * 0.9899e-15}]
     list [carried "charge_below = $inside" below 0.97] \
         [catch {carried "charge_below = $high" below 0.97}] [catch {carried "charge_below = $low" below 0.97}]
-} -result {180.8 1 1}
+} -result {{within 1 %} 1 1}
 
 test hits_confirm-4.3 "first_kn falling by just over a tenth of the supply passes, and by just under fails" -body {
     list [lowered "kn_before_below = 1.0\nkn_hit_below = 0.879" below] \

@@ -1,4 +1,4 @@
-* flare_alarm_1 cleared, laser hit on first_kn at 0.97 and 1.03 times the critical charge
+* flare_alarm_1 holding a 0, laser hit on first_kn at 0.97 and 1.03 times the critical charge
 * The header gives the models, the temperature, vdd and the charge. diodes.lib
 * is the kit's own, copied into the run folder.
 .include header.spice
@@ -7,15 +7,16 @@
 
 .option noopiter gminsteps=10 method=gear
 
-* the latch, cleared, with Q loaded
-* With the kit's diodes the operating point is the set latch, so the clear
-* pulse decides the state at the hit, and first_kn is still charging then.
+* the latch holding a 0, with Q loaded
+* The initial condition holds the loop at 0 while the operating point is
+* found, so the wells start settled, as long after a clear.
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 vset SET 0 0
-vclear CLR_N 0 pulse({vdd} 0 0.2n 50p 50p 0.95n 100n)
+vclear CLR_N 0 {vdd}
 xdut SET CLR_N Q VDD VSS flare_alarm_1
 cload Q 0 5f
+.ic v(xdut.store)=0 v(xdut.store_n)={vdd} v(Q)=0
 
 * isolated wells
 * Areas and perimeters as benches/well_junctions.py prints them for
