@@ -183,7 +183,7 @@ A hit soon after a clear needs less. 3.75 ns after a clear pulse, ``first_kn`` i
      - 4 (20)
      - 36
 
-The flip-flop's master flips on the hits of its slave node ``net5`` in both states with both pulses, so the bench sees back-generation where a transmission gate joins the two sides, and ``backgen_reference`` holds it to at least one flip at typ. In each of the latch's states four of its six slave junctions lie below a tenth of the supply and are printed as not simulated: with ``Q`` low the output island sits 0.08 V above it through the shunt PS, and with ``Q`` high the output p-well sits 0.09 V below its ring. The fault ``backgen_pass`` adds an n device with its gate on ``VDD`` from ``Q`` to ``store``; with it, a hit on the output island's well pulls ``store`` low through the device while the latch is set, and ``alarm_backgen`` fails.
+The flip-flop's master flips on the hits of its slave node ``net5`` in both states with both pulses, so the bench sees back-generation where a transmission gate joins the two sides, and ``backgen_reference`` holds it to at least one flip at typ. In each of the latch's states four of its six slave junctions lie below a tenth of the supply and are printed as not simulated: with ``Q`` low the output island sits 0.08 V above it through the shunt PS, and with ``Q`` high the output p-well sits 0.09 V below its ring. The fault ``backgen_pass`` adds an n device with its gate on ``VDD`` from ``Q`` to ``store``; with it, the pulses on that device's diffusion at ``Q``, on the output stage's ``kn`` node and on the output island's well pull ``store`` low through the device while the latch is set, at every corner, and ``alarm_backgen`` fails.
 
 Well-spacing check
 ------------------
