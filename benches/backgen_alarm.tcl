@@ -8,30 +8,10 @@ proc backgen::fail {message} {
 }
 
 proc backgen::options {arguments} {
-    set options [dict create]
-    set keys {--cell --family --layout --wells --slave --loop --kit --kit-slave --kit-loop --kit-netlists}
-    set count [llength $arguments]
-    for {set index 0} {$index < $count} {incr index} {
-        set key [lindex $arguments $index]
-        if {$key ni $keys} {
-            fail "unknown option $key"
-        }
-        if {$index + 1 == $count} {
-            fail "option $key has no value"
-        }
-        set value [lindex $arguments [incr index]]
-        if {$value eq ""} {
-            fail "option $key has no value"
-        }
-        switch -- $key {
-            --slave - --kit-slave {dict set options [string range $key 2 end] [split $value ,]}
-            default {dict set options [string range $key 2 end] $value}
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $options [string range $key 2 end]]} {
-            fail "no $key"
-        }
+    set options [injection::named_options $arguments \
+        {--cell --family --layout --wells --slave --loop --kit --kit-slave --kit-loop --kit-netlists}]
+    foreach key {slave kit-slave} {
+        dict set options $key [split [dict get $options $key] ,]
     }
     return $options
 }

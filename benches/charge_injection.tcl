@@ -63,6 +63,36 @@ proc injection::options {arguments} {
     return $options
 }
 
+# Reads --KEY VALUE pairs into a dict by KEY without the dashes. Every key
+# of needed must be given and the optional ones take their defaults; no
+# value may be empty.
+proc injection::named_options {arguments needed {optional {}}} {
+    set options [dict create]
+    set keys [concat $needed [dict keys $optional]]
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index} {
+        set key [lindex $arguments $index]
+        if {$key ni $keys} {
+            fail "unknown option $key"
+        }
+        if {$index + 1 == $count || [lindex $arguments $index+1] eq ""} {
+            fail "option $key has no value"
+        }
+        dict set options [string range $key 2 end] [lindex $arguments [incr index]]
+    }
+    foreach key $needed {
+        if {![dict exists $options [string range $key 2 end]]} {
+            fail "no $key"
+        }
+    }
+    dict for {key value} $optional {
+        if {![dict exists $options [string range $key 2 end]]} {
+            dict set options [string range $key 2 end] $value
+        }
+    }
+    return $options
+}
+
 # deck
 
 proc injection::node {circuit net} {

@@ -67,31 +67,13 @@ proc alarm::pair_targets {setup hit pairs} {
 }
 
 proc alarm::options {arguments} {
-    set options [dict create]
-    set keys {--cell --family --reference --layout --wells --against --nearest --kit-netlists --pairs}
-    set count [llength $arguments]
-    for {set index 0} {$index < $count} {incr index} {
-        set key [lindex $arguments $index]
-        if {$key ni $keys} {
-            fail "unknown option $key"
-        }
-        if {$index + 1 == $count} {
-            fail "option $key has no value"
-        }
-        set value [lindex $arguments [incr index]]
-        switch -- $key {
-            --against - --nearest {dict set options [string range $key 2 end] [kit_option $key $value]}
-            --pairs {dict set options pairs [pair_option $value]}
-            default {dict set options [string range $key 2 end] $value}
-        }
+    set options [injection::named_options $arguments \
+        {--cell --family --reference --layout --wells --against --nearest --kit-netlists} {--pairs {}}]
+    foreach key {against nearest} {
+        dict set options $key [kit_option --$key [dict get $options $key]]
     }
-    if {![dict exists $options pairs]} {
-        dict set options pairs {}
-    }
-    foreach key $keys {
-        if {![dict exists $options [string range $key 2 end]]} {
-            fail "no $key"
-        }
+    if {[dict get $options pairs] ne ""} {
+        dict set options pairs [pair_option [dict get $options pairs]]
     }
     if {![injection::positive [dict get $options reference]]} {
         fail "--reference needs a charge in fC above 0"
