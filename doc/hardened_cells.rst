@@ -127,7 +127,7 @@ The cell is 48.48 um by 7.56 um, 366.51 um2 (signoff's lvs figure in the CI run 
 Hardness
 --------
 
-``hits_alarm`` hits every reverse-biased junction of the extracted latch, and every island and p-well with the area and perimeter drawn in its GDS, in both stored states with ``SET`` low and ``CLR_N`` high, and finds the least laser charge that leaves ``Q`` changed 5 ns later (Charge-injection bench, Alarm latch benches). Each state is held from the operating point, because the isolated wells settle for hundreds of nanoseconds after a set or clear. Two pairs of wells are also hit together, each with the full charge: the loop's two p-wells, which share a 0.62 um ring bar, and the second and output islands, 2.0 um apart. The same run finds the figure for ``sg13g2_dlhr_1``, against which the specification judges the latch, and for ``sg13g2_sdfrbp_2``, the kit's latch or flip-flop nearest it in area (72.58 um2), so that the wells' benefit is not read as the benefit of size. The figures are from SIGNOFF_RUN.
+``hits_alarm`` hits every reverse-biased junction of the extracted latch, and every island and p-well with the area and perimeter drawn in its GDS, in both stored states with ``SET`` low and ``CLR_N`` high, and finds the least laser charge that leaves ``Q`` changed 5 ns later (Charge-injection bench, Alarm latch benches). Each state is held from the operating point, because the isolated wells settle for hundreds of nanoseconds after a set or clear. Two pairs of wells are also hit together, each with the full charge: the loop's two p-wells, which share a 0.62 um ring bar, and the second and output islands, 2.0 um apart. The same run finds the figure for ``sg13g2_dlhr_1``, against which the specification judges the latch, and for ``sg13g2_sdfrbp_2``, the kit's latch or flip-flop nearest it in area (72.58 um2), so that the wells' benefit is not read as the benefit of size. The figures are from signoff's spec check in the 8-core CI run of commit f976738.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ A hit soon after a clear needs less. 3.75 ns after a clear pulse, ``first_kn`` i
 
 ``tests/hits_confirm.test`` checks the typical figure with a deck written apart from the bench, ``tests/cases/hits_alarm/confirm.sp``, on the kit's own diode models: 0.97 times 184.6 fC leaves ``Q`` at 0.1 mV and 1.03 times drives it to 1.20 V, 5 ns after the hit.
 
-``backgen_alarm`` hits the slave side, the output stage's junctions, its two wells and ``Q``, with rectangular 10 mA pulses of 600 ps and 900 ps in both stored states, and counts the runs whose loop has changed 5 ns after the pulse. The same bench on the extracted ``sg13g2_dfrbp_1``, with ``CLK`` high so that its master's output transmission gate conducts, hits the nets after that gate and watches the master's output.
+``backgen_alarm`` hits the slave side, the output stage's junctions, its two wells and ``Q``, with rectangular 10 mA pulses of 600 ps and 900 ps in both stored states, and counts the runs whose loop has changed 5 ns after the pulse. Its figures are from the same run. The same bench on the extracted ``sg13g2_dfrbp_1``, with ``CLK`` high so that its master's output transmission gate conducts, hits the nets after that gate and watches the master's output.
 
 .. list-table::
    :header-rows: 1
