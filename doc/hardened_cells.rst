@@ -158,7 +158,7 @@ The weakest junction is the first stage's ``kn`` node with the latch holding a 0
 
 A hit soon after a clear needs less. 3.75 ns after a clear pulse, ``first_kn`` is at 0.82 V instead of the 1.04 V it holds, and 0.97 times the typical figure flips the latch. The bench does not search that case, and ``signoff/pending`` lists it with its test.
 
-``tests/hits_confirm.test`` checks the typical figure with a deck written apart from the bench, ``tests/cases/hits_alarm/confirm.sp``, on the kit's own diode models: 0.97 times 184.6 fC leaves ``Q`` at 0.1 mV and 1.03 times drives it to 1.20 V, 5 ns after the hit.
+``tests/hits_confirm.test`` checks the typical figure with a deck written apart from the bench, ``tests/cases/hits_alarm/confirm.sp``, on the kit's own diode models: 0.97 times 184.6 fC leaves ``Q`` low and 1.03 times drives it high, 5 ns after the hit (0.1 mV and 1.20 V when the deck was run at commit 853d4f3).
 
 ``backgen_alarm`` hits the slave side, the output stage's junctions, its two wells and ``Q``, with rectangular 10 mA pulses of 600 ps and 900 ps in both stored states, and counts the runs whose loop has changed 5 ns after the pulse. Its figures are from the same run. The same bench on the extracted ``sg13g2_dfrbp_1``, with ``CLK`` high so that its master's output transmission gate conducts, hits the nets after that gate and watches the master's output.
 
