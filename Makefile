@@ -35,7 +35,7 @@ extract: views
 	$(STAGE) $(SIGNOFF) extract signoff/flare.toml $(CELLS)
 
 characterise: extract
-	$(STAGE) $(TCLSH) characterise/characterise.tcl $(SENSORS)
+	$(STAGE) $(TCLSH) characterise/characterise.tcl $(SENSORS) $(HARDENED_CELLS)
 
 arrays: views
 	rm -rf build/arrays

@@ -3,7 +3,7 @@
 set flare_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $flare_root benches injection.tcl]
 source [file join $flare_root generator params.tcl]
-foreach part {corners pool decks liberty sensor} {
+foreach part {corners pool decks liberty sensor hardened} {
     source [file join $flare_root characterise $part.tcl]
 }
 
@@ -139,6 +139,9 @@ proc characterise::main {arguments} {
         set family [dict get $params family]
         if {[namespace which characterise::${family}::arc_jobs] eq ""} {
             fail "$cell: the characteriser knows no family $family"
+        }
+        if {[namespace which characterise::${family}::check_params] ne ""} {
+            characterise::${family}::check_params $cell $params
         }
         set netlist [file join [dict get $options --extracted] $cell.spice]
         set ports [dict get [injection::read_subckt $netlist $cell] ports]

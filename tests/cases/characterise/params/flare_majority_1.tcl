@@ -1,0 +1,12 @@
+cell      flare_majority_1
+family    hardened
+kit       ihp-sg13g2
+circuit   majority
+rail      3
+isolated  2
+shunt_w   1.12
+shunt_l   0.13
+n_shunt_w 0.74
+n_shunt_l 0.13
+skew_p_l  0.13
+skew_n_l  0.225
