@@ -12,8 +12,9 @@ file mkdir $scratch
 configure {*}$argv -tmpdir $scratch
 
 # Second simulations of the two figures that signoff does not simulate
-# again for the sensors: the internal energy and the removal. Each runs
-# its own deck on the extracted netlist against the committed Liberty.
+# again for the sensors and the alarm latch: the internal energy and the
+# removal. Each runs its own deck on the extracted netlist against the
+# committed Liberty.
 
 set typical [dict create name typ process tt vdd 1.2 temp 25]
 set library_file [file join $root lib flare_typ_1p20V_25C.lib]
@@ -198,6 +199,92 @@ test liberty-check-3.5 "the sign-off's vector step outlasts every removal" -body
     }
     step_outlasts $step [glob -directory [file join $root lib] *.lib]
 } -result 1
+
+# The alarm latch's energies in two halves of one cycle at the first input
+# slew and 23.4 fF, cleared from the operating point: SET up and down,
+# then CLR_N down and up. Each half, less the static current, and the
+# first less the load's one charge, is the sum of its two Liberty entries,
+# so a factor of two or an energy on the other arc shows.
+proc alarm_halves {} {
+    set cell flare_alarm_1
+    set edge [expr {0.0186e-9 / 0.6}]
+    set load 23.4e-15
+    set set [list 0 0 15e-9 0 [expr {15e-9 + $edge}] 1.2 30e-9 1.2 [expr {30e-9 + $edge}] 0]
+    set clear [list 0 0 1e-9 0 [expr {1e-9 + $edge}] 1.2 45e-9 1.2 [expr {45e-9 + $edge}] 0 \
+        60e-9 0 [expr {60e-9 + $edge}] 1.2]
+    set circuit [list [source_line set $set] [source_line clr_n $clear] "cload q 0 $load"]
+    set measures {
+        {drawn_set "integ i(vvdd) from=14e-9 to=44e-9"}
+        {drawn_clear "integ i(vvdd) from=44e-9 to=74e-9"}
+        {before "avg i(vvdd) from=13e-9 to=14e-9"}
+        {middle "avg i(vvdd) from=43e-9 to=44e-9"}
+        {after "avg i(vvdd) from=74e-9 to=74.99e-9"}
+        {set_level "find v(q) at=44e-9"}
+        {clear_level "find v(q) at=74e-9"}
+    }
+    set values [run $cell-halves $cell $circuit 75e-9 $measures]
+    if {[dict get $values set_level] < 1.1 || [dict get $values clear_level] > 0.1} {
+        error "$cell: the cycle did not set and clear the latch"
+    }
+    set static_set [expr {-([dict get $values before] + [dict get $values middle]) / 2.0}]
+    set static_clear [expr {-([dict get $values middle] + [dict get $values after]) / 2.0}]
+    set set_energy [expr {1.2 * (-[dict get $values drawn_set] - $static_set * 30e-9) - $load * 1.44}]
+    set clear_energy [expr {1.2 * (-[dict get $values drawn_clear] - $static_clear * 30e-9)}]
+    list [expr {$set_energy * 1e12}] [expr {$clear_energy * 1e12}]
+}
+
+proc alarm_liberty_halves {} {
+    set cell flare_alarm_1
+    list [expr {[entry $cell Q internal_power SET rise_power 0 1] + [entry $cell SET internal_power "" fall_power 0]}] \
+        [expr {[entry $cell Q internal_power CLR_N fall_power 0 1] + [entry $cell CLR_N internal_power "" rise_power 0]}]
+}
+
+test liberty-check-4.1 "each half of a flare_alarm_1 cycle draws the sum of its two Liberty entries" -body {
+    set problems {}
+    foreach half {SET CLR_N} simulated [alarm_halves] tabled [alarm_liberty_halves] {
+        if {abs($simulated / $tabled - 1.0) > 0.1} {
+            lappend problems "$half half: simulated $simulated pJ, Liberty $tabled pJ"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems "; "]
+    }
+    list ok
+} -result ok
+
+# SET falls at the first slew while CLR_N is low, and CLR_N rises the given
+# time after SET's half swing. CLR_N either falls while SET is high, or
+# holds the latch clear before a SET pulse inside it. At the stated removal
+# the latch must end clear, and 30 % sooner the loop must keep it set.
+proc alarm_released {order delay} {
+    set cell flare_alarm_1
+    set edge [expr {0.0186e-9 / 0.6}]
+    set fall 10e-9
+    set release [expr {$fall + $delay}]
+    if {$order eq "set_first"} {
+        set set [list 0 1.2 $fall 1.2 [expr {$fall + $edge}] 0]
+        set clear [list 0 1.2 2e-9 1.2 [expr {2e-9 + $edge}] 0 $release 0 [expr {$release + $edge}] 1.2]
+    } else {
+        set set [list 0 0 5e-9 0 [expr {5e-9 + $edge}] 1.2 $fall 1.2 [expr {$fall + $edge}] 0]
+        set clear [list 0 0 $release 0 [expr {$release + $edge}] 1.2]
+    }
+    set stop [expr {$release + 20e-9}]
+    set circuit [list [source_line set $set] [source_line clr_n $clear] "cload q 0 1e-15"]
+    set values [run $cell-$order-[format %.4g $delay] $cell $circuit $stop \
+        [list [list level "find v(q) at=[expr {$stop - 1e-11}]"]]]
+    set level [dict get $values level]
+    if {$level > 0.12 && $level < 1.08} {
+        error "$cell: Q ends at $level V"
+    }
+    return [expr {$level > 0.6}]
+}
+
+foreach order {set_first clear_first} index {2 3} {
+    test liberty-check-4.$index "flare_alarm_1 ends clear at its stated removal and set 30 % short, $order" -body {
+        set removal [expr {[entry flare_alarm_1 CLR_N timing SET rise_constraint 0] * 1e-9}]
+        list [alarm_released $order $removal] [alarm_released $order [expr {0.7 * $removal}]]
+    } -result {0 1}
+}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

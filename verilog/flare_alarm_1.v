@@ -17,4 +17,14 @@ module flare_alarm_1 (SET, CLR_N, Q);
 			state = 1'b0;
 
 	buf (Q, state);
+
+	specify
+		// flare_typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF
+		// timing checks at slew 0.0186 ns
+		(SET => Q) = 0.2536;
+		(CLR_N => Q) = 0.4434;
+		$width(posedge SET, 0.162);
+		$width(negedge CLR_N, 0.3832);
+		$removal(posedge CLR_N, negedge SET, 0.3776);
+	endspecify
 endmodule
