@@ -96,4 +96,139 @@ library (kit_small) {
       }
     }
   }
+  cell (sg13g2_dlhq_1) {
+    area : 33;
+    cell_leakage_power : 480;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.01, 0.01", "0.01, 0.01");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
+  }
+  cell (sg13g2_dlhr_1) {
+    area : 30;
+    cell_leakage_power : 500;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.19, 0.2", "0.29, 0.3");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.28, 0.3", "0.38, 0.4");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.04, 0.045", "0.05, 0.055");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.03, 0.035", "0.04, 0.045");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+    }
+    latch (IQ,IQN) {
+      clear : "!RESET_B";
+      data_in : "D";
+      enable : "GATE";
+    }
+  }
+  cell (sg13g2_dllr_1) {
+    area : 35;
+    cell_leakage_power : 520;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : falling_edge;
+        cell_rise (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.45, 0.5", "0.55, 0.6");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.2, 0.25", "0.3, 0.35");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE_N";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.045, 0.05", "0.055, 0.06");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_2x2) {
+          index_1 ("0.0966, 0.174");
+          index_2 ("0.001, 0.0234");
+          values ("0.02, 0.025", "0.03, 0.035");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+    }
+    latch (IQ,IQN) {
+      clear : "!RESET_B";
+      data_in : "D";
+      enable : "!GATE_N";
+    }
+  }
 }

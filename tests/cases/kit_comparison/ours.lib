@@ -83,4 +83,38 @@ library (ours_small) {
       }
     }
   }
+  cell (flare_alarm_1) {
+    area : 350;
+    cell_leakage_power : 1500;
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "SET";
+        timing_type : preset;
+        cell_rise (delay_2x2) {
+          values ("0.2, 0.21", "0.25, 0.26");
+        }
+      }
+      timing () {
+        related_pin : "CLR_N";
+        timing_type : clear;
+        cell_fall (delay_2x2) {
+          values ("0.4, 0.41", "0.45, 0.46");
+        }
+      }
+      internal_power () {
+        related_pin : "SET";
+        rise_power (energy_2x2) {
+          values ("0.08, 0.081", "0.09, 0.091");
+        }
+      }
+      internal_power () {
+        related_pin : "CLR_N";
+        fall_power (energy_2x2) {
+          values ("0.12, 0.121", "0.125, 0.126");
+        }
+      }
+    }
+  }
 }
