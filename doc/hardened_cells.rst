@@ -120,7 +120,7 @@ Alarm latch
      - ground
      - the middle rail
 
-The latch powers up set. On a slow ramp the loop decides near 0.1 V, where only leakage flows, and in the kit's models an n device leaks more near threshold the longer it is. The ``first`` stage's n devices on its ``store & CLR_N`` paths are therefore longer (``skew_n_l``), so ``store_n`` is pulled low on a ramp and ``store`` wins. A first sizing lengthened the stage's p devices instead (``skew_p_l``, now at the kit minimum) and needed 1.50 um to set at the slow corner on a 10 ms ramp, which made the clear seven times slower. The power-up bench (``powerup``) runs the extracted latch on a 1 ns and a 10 ms ramp at every corner, and ``alarm_powerup_tail`` repeats a 10 us ramp on 100 mismatch samples at the cold corner. The Verilog model in ``verilog/flare_alarm_1.v`` is a set-dominant latch that powers up set, without delays until the latch has a Liberty.
+The latch powers up set. On a slow ramp the loop decides near 0.1 V, where only leakage flows, and in the kit's models an n device leaks more near threshold the longer it is. The ``first`` stage's n devices on its ``store & CLR_N`` paths are therefore longer (``skew_n_l``), so ``store_n`` is pulled low on a ramp and ``store`` wins. A first sizing lengthened the stage's p devices instead (``skew_p_l``, now at the kit minimum) and needed 1.50 um to set at the slow corner on a 10 ms ramp, which made the clear seven times slower. The power-up bench (``powerup``) runs the extracted latch on a 1 ns and a 10 ms ramp at every corner, and ``alarm_powerup_tail`` repeats a 10 us ramp on 100 mismatch samples at the cold corner. The Verilog model in ``verilog/flare_alarm_1.v`` is a set-dominant latch that powers up set, with its delays and timing checks from the typical Liberty. The latch's timing and power views are described in Characterisation, Alarm latch measurements.
 
 The cell is 48.48 um by 7.56 um, 366.51 um2 (signoff's lvs figure in the CI run of commit 0211261), against 8.64 um by 3.78 um, 32.66 um2, for ``sg13g2_dlhr_1``, 11.2 times its area. signoff's drc, lvs, pex, lef and original checks pass on it.
 
@@ -275,4 +275,4 @@ Two planted faults in ``tests/faults/`` guard the form. Each is a ``[[fault]]`` 
 Open items
 ----------
 
-The latch's Liberty, its Verilog delays and its place in the block come with its characterisation. Until then ``signoff/pending`` holds its liberty and arcs items and the block's use of it.
+The latch's place in the block's alarm register is not built yet, and ``signoff/pending`` holds the block's use of it.

@@ -17,7 +17,7 @@ Each cell is described by a parameter set under `params/`, one Tcl dict per cell
 
 ## Timing and power views
 
-The characteriser under `characterise/` simulates each extracted sensor in ngspice at the three corners of the specification and writes `lib/flare_typ_1p20V_25C.lib`, `lib/flare_slow_1p08V_125C.lib` and `lib/flare_cold_1p08V_m40C.lib`. They hold delay and slew tables on the kit's grid, pin capacitance, internal energy, leakage by state, and the `TEST` and `CLR_N` pulse widths and removal. The Verilog models take their `specify` delays from the typical Liberty. `doc/characterisation.rst` describes the method, and `reports/kit_comparison.md` sets each class beside the kit's reference cells.
+The characteriser under `characterise/` simulates each extracted sensor and the alarm latch in ngspice at the three corners of the specification and writes `lib/flare_typ_1p20V_25C.lib`, `lib/flare_slow_1p08V_125C.lib` and `lib/flare_cold_1p08V_m40C.lib`. They hold delay and slew tables on the kit's grid, pin capacitance, internal energy, leakage by state, the pulse widths of both inputs, and the removal of `CLR_N` against `TEST` or `SET`. The Verilog models take their `specify` delays from the typical Liberty. `doc/characterisation.rst` describes the method, and `reports/kit_comparison.md` sets each class beside the kit's reference cells and the alarm latch beside `sg13g2_dlhr_1` and the kit latch nearest in area.
 
 ## Benches
 
@@ -38,7 +38,7 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 | `make arrays-drc` | runs the kit's DRC deck on the arrays through `signoff run signoff/arrays.toml --only drc` |
 | `make block` | builds the tamper monitor through the flow into `build/block/` and measures its sensor coverage |
 | `make block-report` | writes `reports/block.md` from the last `make block` |
-| `make characterise` | writes the Liberty of every sensor to `build/lib/`; the alarm latch has none yet |
+| `make characterise` | writes the Liberty of every sensor and of the alarm latch to `build/lib/` |
 | `make update-views` | copies the built Liberty over the committed one, then the schematics, symbols, LEF and Verilog built from it |
 | `make sensor-margin` | writes `reports/sensor_margin.md`, each class against the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` |
 | `make spread-study` | writes `reports/threshold_spread.md`, the mismatch spread of one class over its size points |
