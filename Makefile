@@ -62,7 +62,9 @@ update-views: characterise
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# The flow's log goes to a file, and its tail is shown when a step fails.
+# The flow's log goes to a file, and its tail is shown when a step fails. The
+# written well rules are checked on the routed GDS, where the latches meet the
+# kit's rows and the sensors.
 block: views
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME must name the flow" >&2; exit 1; }
 	rm -rf build/block
@@ -81,6 +83,9 @@ block: views
 		--lef $(KIT_LEF)/sg13g2_tech.lef --lef $(KIT_LEF)/sg13g2_stdcell.lef \
 		$(foreach cell,$(CELLS),--lef lef/$(cell).lef) > build/block/coverage.txt
 	cat build/block/coverage.txt
+	$(PYTHON_EXE) checks/well_spacing.py $(BLOCK_RESULTS)/6_final.gds --cell tamper_monitor --joined VDD,VSS \
+		> build/block/wells.txt || { cat build/block/wells.txt; exit 1; }
+	cat build/block/wells.txt
 
 # the block's figures from the last make block, which must have been built from a commit
 block-report:

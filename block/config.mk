@@ -13,17 +13,26 @@ export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 export BLOCK_NETLIST = $(WORK_HOME)/$(DESIGN_NAME)_synth.v
 export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
 
-# the sensor cells: committed LEF and Liberty, GDS as built
-SENSORS = flare_sensor_s1 flare_sensor_s2 flare_sensor_s3
-export ADDITIONAL_LEFS = $(foreach cell,$(SENSORS),$(FLARE_HOME)/lef/$(cell).lef)
-export ADDITIONAL_GDS = $(foreach cell,$(SENSORS),$(FLARE_HOME)/build/gds/$(cell).gds)
+# the sensors and the alarm latch: committed LEF and Liberty, GDS as built
+FLARE_CELLS = flare_sensor_s1 flare_sensor_s2 flare_sensor_s3 flare_alarm_1
+export ADDITIONAL_LEFS = $(foreach cell,$(FLARE_CELLS),$(FLARE_HOME)/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(FLARE_CELLS),$(FLARE_HOME)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(FLARE_HOME)/lib/flare_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(FLARE_HOME)/lib/flare_slow_1p08V_125C.lib
 
 # sensor grid: pitch in um along x and y, columns and rows as in the RTL
 export SENSOR_PITCH = 30.72 22.68
 export SENSOR_GRID = 4 4
-export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/place_sensors.tcl
+
+# Lower left corner in um of each alarm latch, branch by branch, on flipped rows
+# free of sensors. The places differ by whole periods of the routing tracks
+# (3.36 um in x, 30.24 um in y), so the router works out the pin access of one
+# latch only, and they lie at an offset from the tracks where that takes under a
+# minute; at other offsets it took up to five.
+export ALARM_PLACES = 20.16 37.80 90.72 68.04 20.16 98.28
+
+export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/dont_touch.tcl
+export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/place.tcl
 
 # core of exactly the grid, inside the platform's ring margin
 export DIE_AREA = 0 0 158.40 128.52

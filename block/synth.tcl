@@ -44,12 +44,13 @@ opt_clean -purge
 hilomap -singleton -hicell {*}[environment TIEHI_CELL_AND_PORT] -locell {*}[environment TIELO_CELL_AND_PORT]
 insbuf -buf {*}[environment MIN_BUF_CELL_AND_PORTS]
 
-# every sensor of the grid kept, and nothing left unmapped
+# every sensor of the grid and every alarm latch kept, and nothing left unmapped
 lassign [environment SENSOR_GRID] columns rows
 select -assert-count [expr {$columns * $rows}] t:flare_sensor_*
 foreach cell {flare_sensor_s1 flare_sensor_s2 flare_sensor_s3} {
     select -assert-min 1 t:$cell
 }
+select -assert-count [expr {[llength [environment ALARM_PLACES]] / 2}] t:flare_alarm_1
 tee -o [file rootname $netlist].stat stat -liberty $kit
 check -assert -mapped
 write_verilog -noattr -nohex -nodec $netlist

@@ -51,14 +51,15 @@ proc kit_models {} {
     list [file join $scratch sg13g2_stdcell.v] [file join $kit sg13g2_udp.v]
 }
 
-# compiles the testbench on the given design files and runs one case
+# compiles the testbench on the given design files and runs one case, given as
+# its name and any further plusargs
 proc bench {name design defines run} {
     global root scratch
     set image [file join $scratch $name.vvp]
-    set sensors [glob -directory [file join $root verilog] flare_sensor_s*.v]
+    set cells [glob -directory [file join $root verilog] flare_sensor_s*.v flare_alarm_1.v]
     exec iverilog -g2005 {*}$defines -o $image \
-        [file join $root block testbench tamper_monitor_tb.v] {*}$design {*}$sensors 2>@1
-    set output [exec vvp -n $image +case=$run]
+        [file join $root block testbench tamper_monitor_tb.v] {*}$design {*}$cells 2>@1
+    set output [exec vvp -n $image +case=[lindex $run 0] {*}[lrange $run 1 end]]
     if {![regexp -line {^result (.*)$} $output -> figures]} {
         error "testbench printed no result: $output"
     }
@@ -84,6 +85,19 @@ test block-1.4 {a hit after arming asserts the alarm and holds it} -body {
     bench rtl $rtl {} hit
 } -result {cycles=205 armed=1 fault=0 failed_group=0 alarm_n=0}
 
+# upsets of the alarm latches after arming, one bit a branch
+test block-1.5 {one upset latch of three is outvoted, whichever branch it is} -body {
+    lmap latches {001 010 100} {bench rtl $rtl {} [list upset +latches=$latches]}
+} -result [lrepeat 3 {cycles=205 armed=1 fault=0 failed_group=0 alarm_n=1}]
+
+test block-1.6 {two upset latches of three assert the alarm, whichever two they are} -body {
+    lmap latches {011 101 110} {bench rtl $rtl {} [list upset +latches=$latches]}
+} -result [lrepeat 3 {cycles=205 armed=1 fault=0 failed_group=0 alarm_n=0}]
+
+test block-1.7 {an upset case without its latches is refused} -body {
+    bench rtl $rtl {} upset
+} -returnCodes error -match glob -result {testbench printed no result: testbench: no +latches given for an upset*}
+
 # boot on the routed netlist with the kit's models
 set gate [list [file join $results 6_final.v] {*}[kit_models]]
 
@@ -107,6 +121,42 @@ test block-2.5 {the routed netlist holds every sensor of the grid} -body {
     set text [read_file [file join $results 6_final.v]]
     list [regexp -all {\mflare_sensor_s1\s} $text] [regexp -all {\mflare_sensor_s2\s} $text] [regexp -all {\mflare_sensor_s3\s} $text]
 } -result {6 5 5}
+
+test block-2.6 {the routed block outvotes one upset latch and not two} -body {
+    lmap latches {001 010 100 011 101 110} {
+        regexp -inline {alarm_n=.} [bench gate $gate -DGATE [list upset +latches=$latches]]
+    }
+} -result {alarm_n=1 alarm_n=1 alarm_n=1 alarm_n=0 alarm_n=0 alarm_n=0}
+
+test block-2.7 {the routed netlist holds the three alarm latches} -body {
+    regexp -all {\mflare_alarm_1\s} [read_file [file join $results 6_final.v]]
+} -result 3
+
+# The nets of the latches keep the names synthesis gave them and are marked
+# don't-touch in the final database, so no buffer was put on them.
+test block-2.8 {each pin of a latch is on its own don't-touch net} -body {
+    set script [file join $scratch nets.tcl]
+    write_file $script [string map [list @results $results] {
+        read_db @results/6_final.odb
+        foreach inst [[ord::get_db_block] getInsts] {
+            if {[[$inst getMaster] getName] ne "flare_alarm_1"} {
+                continue
+            }
+            foreach pin {SET CLR_N Q} {
+                set net [[$inst findITerm $pin] getNet]
+                puts "net [$inst getName]/$pin [$net getName] [$net isDoNotTouch]"
+            }
+        }
+    }]
+    set output [exec openroad -no_init -no_splash -exit $script 2>@1]
+    lsort [lmap line [split $output \n] {
+        if {![string match "net *" $line]} continue
+        string range $line 4 end
+    }]
+} -result [list \
+    {branch\[0\].latch/CLR_N clear_n 1} {branch\[0\].latch/Q alarm\[0\] 1} {branch\[0\].latch/SET any_flag 1} \
+    {branch\[1\].latch/CLR_N clear_n 1} {branch\[1\].latch/Q alarm\[1\] 1} {branch\[1\].latch/SET any_flag 1} \
+    {branch\[2\].latch/CLR_N clear_n 1} {branch\[2\].latch/Q alarm\[2\] 1} {branch\[2\].latch/SET any_flag 1}]
 
 # elapsed times of the flow's logs
 test block-3.1 {minutes and seconds} -body {
@@ -239,6 +289,104 @@ test block-7.7 {a grid with more places than sensors fails} -body {
     list $code [lindex $lines end]
 } -result {1 {place_sensors: 16 sensors for a 5 by 4 grid}}
 
+# Latch places on the same floorplan, through the flow's hook, which places the
+# sensors first. The rows are 3.78 um from 18.90 um, flipped (MX) where odd, and
+# the core runs from 17.76 um to 140.64 um. A latch is 48.48 um wide, so 92.16 um
+# is the last site at which it fits, and ROW_21, where branch 2 stands, is the
+# last flipped row with a row above it.
+set default_places {20.16 37.80 90.72 68.04 20.16 98.28}
+
+proc place_alarms {places} {
+    global root results scratch env
+    set script [file join $scratch place_alarms.tcl]
+    write_file $script [join [list \
+        "read_db [file join $results 2_1_floorplan.odb]" \
+        {foreach inst [[ord::get_db_block] getInsts] {$inst setPlacementStatus PLACED}} \
+        "source [file join $root block place.tcl]"] \n]
+    set env(BLOCK_HOME) [file join $root block]
+    set env(SENSOR_PITCH) {30.72 22.68}
+    set env(SENSOR_GRID) {4 4}
+    set env(ALARM_PLACES) $places
+    set code [catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]
+    list $code [lmap line [split $output \n] {
+        if {![string match place_alarms:* $line]} continue
+        set line
+    }]
+}
+
+# the exit code and the last line of a place
+proc last_line {places} {
+    lassign [place_alarms $places] code lines
+    list $code [lindex $lines end]
+}
+
+test block-7.8 {each latch is fixed R0 at its place with its lower half on a flipped row} -body {
+    place_alarms $default_places
+} -result [list 0 [list \
+    {place_alarms: branch\[0\].latch flare_alarm_1 at 20.16 37.80 R0 on ROW_5 (MX/R0)} \
+    {place_alarms: branch\[1\].latch flare_alarm_1 at 90.72 68.04 R0 on ROW_13 (MX/R0)} \
+    {place_alarms: branch\[2\].latch flare_alarm_1 at 20.16 98.28 R0 on ROW_21 (MX/R0)}]]
+
+test block-7.9 {a latch flush with the core's right edge fits} -body {
+    last_line {20.16 37.80 92.16 68.04 20.16 98.28}
+} -result {0 {place_alarms: branch\[2\].latch flare_alarm_1 at 20.16 98.28 R0 on ROW_21 (MX/R0)}}
+
+test block-7.10 {a latch one site past the core's right edge fails} -body {
+    last_line {20.16 37.80 92.64 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[1\].latch at 92.64 68.04: the latch reaches out of the core}}
+
+test block-7.11 {a latch flush with the core's left edge fits} -body {
+    last_line {17.76 37.80 90.72 68.04 20.16 98.28}
+} -result {0 {place_alarms: branch\[2\].latch flare_alarm_1 at 20.16 98.28 R0 on ROW_21 (MX/R0)}}
+
+test block-7.12 {a latch one site left of the core fails} -body {
+    last_line {17.28 37.80 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[0\].latch at 17.28 37.80: the latch reaches out of the core}}
+
+test block-7.13 {a latch on a normal row, its lower edge on VSS, fails} -body {
+    last_line {20.16 34.02 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[0\].latch at 20.16 34.02: its lower edge lies on a VSS line of R0/MX rows}}
+
+test block-7.14 {a latch on the top flipped row has no row for its upper half} -body {
+    last_line {20.16 37.80 90.72 68.04 20.16 105.84}
+} -result {1 {place_alarms: branch\[2\].latch at 20.16 105.84: the core has no row above for its upper half}}
+
+test block-7.15 {a latch between row edges fails} -body {
+    last_line {20.16 37.82 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[0\].latch at 20.16 37.82: 20.16 37.82 is on no row's lower edge}}
+
+test block-7.16 {a latch off the site grid fails} -body {
+    last_line {20.20 37.80 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[0\].latch at 20.20 37.80: 20.20 37.80 is not on a whole site}}
+
+test block-7.17 {a latch over a row of sensors fails, naming each one it covers} -body {
+    last_line {20.16 45.36 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: branch\[0\].latch at 20.16 45.36 overlaps row\[1\].column\[0\].s2.sensor, row\[1\].column\[1\].s3.sensor}}
+
+test block-7.18 {two latches on one place fail} -body {
+    last_line {20.16 37.80 20.16 37.80 20.16 98.28}
+} -result {1 {place_alarms: branch\[1\].latch at 20.16 37.80 overlaps branch\[0\].latch}}
+
+test block-7.19 {fewer places than latches fail} -body {
+    last_line {20.16 37.80 90.72 68.04}
+} -result {1 {place_alarms: branch\[2\].latch is outside the 2 places or shares its place}}
+
+test block-7.20 {more places than latches fail} -body {
+    last_line {20.16 37.80 90.72 68.04 20.16 98.28 90.72 98.28}
+} -result {1 {place_alarms: 3 latches for 4 places}}
+
+test block-7.21 {a garbled place fails} -body {
+    last_line {20.16 37.80 90.72 sixty 20.16 98.28}
+} -result {1 {place_alarms: ALARM_PLACES holds sixty, which is no length in database units}}
+
+test block-7.22 {a place finer than the database unit fails} -body {
+    last_line {20.1602 37.80 90.72 68.04 20.16 98.28}
+} -result {1 {place_alarms: ALARM_PLACES holds 20.1602, which is no length in database units}}
+
+test block-7.23 {a place without its y fails} -body {
+    last_line {20.16 37.80 90.72 68.04 20.16}
+} -result {1 {place_alarms: ALARM_PLACES must give an x and a y for each latch: 20.16 37.80 90.72 68.04 20.16}}
+
 # the build record of make block
 proc record {text} {
     global scratch
@@ -269,6 +417,34 @@ test block-8.5 {a garbled record line is refused} -body {
 test block-8.6 {a missing record is refused} -body {
     report::build [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*none.txt: no such file}
+
+# the don't-touch marks on the synthesised netlist, before the floorplan
+proc dont_touch {places} {
+    global root results scratch env
+    set script [file join $scratch dont_touch.tcl]
+    write_file $script [join [list \
+        "read_db [file join $results 1_synth.odb]" \
+        "source [file join $root block dont_touch.tcl]"] \n]
+    set env(ALARM_PLACES) $places
+    set code [catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]
+    list $code [lmap line [split $output \n] {
+        if {![string match dont_touch:* $line]} continue
+        set line
+    }]
+}
+
+test block-9.1 {the nets of the three latches are marked, each once} -body {
+    dont_touch $default_places
+} -result [list 0 [list \
+    {dont_touch: any_flag at branch\[0\].latch/SET, branch\[1\].latch/SET, branch\[2\].latch/SET} \
+    {dont_touch: clear_n at branch\[0\].latch/CLR_N, branch\[1\].latch/CLR_N, branch\[2\].latch/CLR_N} \
+    {dont_touch: alarm\[0\] at branch\[0\].latch/Q} \
+    {dont_touch: alarm\[1\] at branch\[1\].latch/Q} \
+    {dont_touch: alarm\[2\] at branch\[2\].latch/Q}]]
+
+test block-9.2 {a netlist with another count of latches than places fails} -body {
+    dont_touch {20.16 37.80 90.72 68.04}
+} -result {1 {{dont_touch: 3 flare_alarm_1 in the netlist, 2 expected}}}
 
 file delete -force $scratch
 cleanupTests

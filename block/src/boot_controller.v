@@ -12,7 +12,6 @@ module boot_controller #(
     input any_flag,
     output reg clear_n,
     output reg [GROUPS-1:0] test,
-    output alarm_n,
     output armed,
     output fault,
     output reg [GROUP_BITS-1:0] failed_group
@@ -31,7 +30,6 @@ module boot_controller #(
     reg [3:0] count;
     reg flag_meta;
     reg flag_seen;
-    reg alarm;
 
     // the OR tree is asynchronous to clk
     always @(posedge clk or negedge rst_n)
@@ -121,16 +119,6 @@ module boot_controller #(
             endcase
         end
 
-    // the alarm is asserted from reset until the monitor is armed, and held after any flag
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            alarm <= 1'b1;
-        else if (state == ARM_SETTLE && count == 0)
-            alarm <= flag_seen;
-        else if (state == ARMED)
-            alarm <= alarm | flag_seen;
-
-    assign alarm_n = !alarm;
     assign armed = state == ARMED;
     assign fault = state == FAULT;
 endmodule

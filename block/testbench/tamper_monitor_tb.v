@@ -8,6 +8,7 @@ module tamper_monitor_tb;
     wire fault;
     wire [4:0] failed_group;
     reg [8*8-1:0] name;
+    reg [2:0] upset;
     integer cycles;
 
     tamper_monitor dut (
@@ -22,16 +23,23 @@ module tamper_monitor_tb;
     always #5 clk = !clk;
 
     // A dead sensor's string never carries TEST to its flag, a stuck sensor's
-    // flag never clears, and one sensor is hit after arming. The netlist keeps
-    // the generate scopes in escaped names.
+    // flag never clears, one sensor is hit after arming, and an upset sets some
+    // of the alarm latches after arming. The netlist keeps the generate scopes
+    // in escaped names.
 `ifdef GATE
     `define DEAD_TEST dut.\row[2].column[1].s1.sensor .TEST
     `define STUCK_FLAG dut.\row[0].column[2].s3.sensor .FLAG
     `define HIT_FLAG dut.\row[3].column[3].s1.sensor .flag
+    `define LATCH_0 dut.\branch[0].latch .state
+    `define LATCH_1 dut.\branch[1].latch .state
+    `define LATCH_2 dut.\branch[2].latch .state
 `else
     `define DEAD_TEST dut.row[2].column[1].s1.sensor.TEST
     `define STUCK_FLAG dut.row[0].column[2].s3.sensor.FLAG
     `define HIT_FLAG dut.row[3].column[3].s1.sensor.flag
+    `define LATCH_0 dut.branch[0].latch.state
+    `define LATCH_1 dut.branch[1].latch.state
+    `define LATCH_2 dut.branch[2].latch.state
 `endif
 
     initial begin
@@ -43,6 +51,10 @@ module tamper_monitor_tb;
             force `DEAD_TEST = 1'b0;
         if (name == "stuck")
             force `STUCK_FLAG = 1'b1;
+        if (name == "upset" && !$value$plusargs("latches=%b", upset)) begin
+            $display("testbench: no +latches given for an upset");
+            $finish;
+        end
 
         // reset, then boot for a bounded count of cycles
         #23 rst_n = 1'b1;
@@ -60,6 +72,18 @@ module tamper_monitor_tb;
         // a laser hit on one sensor after arming
         if (name == "hit") begin
             #2 `HIT_FLAG = 1'b1;
+            repeat (10) @(posedge clk);
+        end
+
+        // latches upset after arming, one bit a branch
+        if (name == "upset") begin
+            #2;
+            if (upset[0])
+                `LATCH_0 = 1'b1;
+            if (upset[1])
+                `LATCH_1 = 1'b1;
+            if (upset[2])
+                `LATCH_2 = 1'b1;
             repeat (10) @(posedge clk);
         end
 
