@@ -280,3 +280,47 @@ proc flare::lef::check_landing {file text cell ports side} {
         }
     }
 }
+
+# Magic's LEF leaves out the cell's own cuts, so a router could drop a via on or
+# beside one. Each cut line (LAYER LEFT BOTTOM RIGHT TOP in um) becomes an
+# obstruction at the end of the macro's OBS, which is added where there is none.
+proc flare::lef::obstruct_cuts {file text cell cuts} {
+    set number {-?[0-9]+\.[0-9]{3}}
+    set layers {}
+    foreach line [split [string trimright $cuts \n] \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp "^(Via1|Via2|Via3|Via4|TopVia1|TopVia2) ($number) ($number) ($number) ($number)\$" \
+                $line -> layer left bottom right top]} {
+            fail "$file: cannot read the cut '$line'"
+        }
+        if {$left >= $right || $bottom >= $top} {
+            fail "$file: the cut '$line' has no area"
+        }
+        dict lappend layers $layer "        RECT $left $bottom $right $top ;"
+    }
+    if {![dict size $layers]} {
+        return $text
+    }
+    set added {}
+    dict for {layer rects} $layers {
+        lappend added "      LAYER $layer ;" {*}$rects
+    }
+
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "MACRO $cell"]
+    set end [lsearch -exact -start [expr {$start + 1}] $lines "END $cell"]
+    if {$start < 0 || $end < 0} {
+        fail "$file: no macro $cell with its END"
+    }
+    set obs [lsearch -exact -start $start [lrange $lines 0 $end] "  OBS"]
+    if {$obs < 0} {
+        return [join [list {*}[lrange $lines 0 [expr {$end - 1}]] "  OBS" {*}$added "  END" {*}[lrange $lines $end end]] \n]
+    }
+    set close [lsearch -exact -start $obs [lrange $lines 0 $end] "  END"]
+    if {$close < 0} {
+        fail "$file: the OBS of $cell has no END"
+    }
+    join [list {*}[lrange $lines 0 [expr {$close - 1}]] {*}$added {*}[lrange $lines $close end]] \n
+}

@@ -4,7 +4,13 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator lef.tcl]
 set cases [file join $root tests cases lef]
-configure {*}$argv
+set python $::env(PYTHON_EXE)
+
+set scratch_handle [file tempfile scratch flare_lef]
+close $scratch_handle
+file delete $scratch
+file mkdir $scratch
+configure {*}$argv -tmpdir $scratch
 
 proc bytes {path} {
     set channel [open $path r]
@@ -228,4 +234,107 @@ test lef-3.16 "Magic's LEF of flare_sensor_s3 has a landing on every signal pin"
     failure {flare::lef::check_landing magic.lef $::formed flare_sensor_s3 {TEST CLR_N FLAG} 290}
 } -result {0 {} {}}
 
+# the lines of the macro's OBS from its first LAYER to its END
+proc obstructions {text} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "  OBS"]
+    set end [lsearch -exact -start $start $lines "  END"]
+    lrange $lines [expr {$start + 1}] $end
+}
+
+# cuts as obstructions
+test lef-4.1 "cuts go after the macro's own obstructions, a LAYER for each cut layer" -body {
+    set text [flare::lef::obstruct_cuts magic.lef $::formed flare_sensor_s3 \
+        "Via1 1.000 1.000 1.190 1.190\nVia2 3.000 1.000 3.190 1.190\nVia1 2.000 1.000 2.190 1.190\n"]
+    lrange [obstructions $text] end-5 end
+} -result [list {      LAYER Via1 ;} {        RECT 1.000 1.000 1.190 1.190 ;} {        RECT 2.000 1.000 2.190 1.190 ;} \
+    {      LAYER Via2 ;} {        RECT 3.000 1.000 3.190 1.190 ;} {  END}]
+
+test lef-4.2 "the rest of the LEF stays as it was" -body {
+    set text [flare::lef::obstruct_cuts magic.lef $::formed flare_sensor_s3 "Via1 1.000 1.000 1.190 1.190"]
+    string equal [string map [list "      LAYER Via1 ;\n        RECT 1.000 1.000 1.190 1.190 ;\n" ""] $text] $::formed
+} -result 1
+
+test lef-4.3 "a macro without OBS gets one before its END" -body {
+    set text [flare::lef::obstruct_cuts case.lef [macro {A {{Metal1 1.000 1.000 1.320 1.330}}}] flare_case \
+        "Via1 -0.095 -0.095 0.095 0.095"]
+    lrange [split $text \n] end-5 end
+} -result [list {  OBS} {      LAYER Via1 ;} {        RECT -0.095 -0.095 0.095 0.095 ;} {  END} {END flare_case} {END LIBRARY}]
+
+test lef-4.4 "no cuts leave the LEF as it was" -body {
+    string equal [flare::lef::obstruct_cuts magic.lef $::formed flare_sensor_s3 ""] $::formed
+} -result 1
+
+test lef-4.5 "a cut 1 nm wide passes and one of no width fails" -body {
+    list [lindex [failure {flare::lef::obstruct_cuts case.lef [macro {}] flare_case "Via1 1.000 1.000 1.001 1.190"}] 0] \
+        [failure {flare::lef::obstruct_cuts case.lef [macro {}] flare_case "Via1 1.000 1.000 1.000 1.190"}]
+} -result {0 {1 {FLARE LEF} {case.lef: the cut 'Via1 1.000 1.000 1.000 1.190' has no area}}}
+
+test lef-4.6 "a garbled cut fails" -body {
+    failure {flare::lef::obstruct_cuts case.lef [macro {}] flare_case "Via1 1.000 1.000 1.19O 1.190"}
+} -result {1 {FLARE LEF} {case.lef: cannot read the cut 'Via1 1.000 1.000 1.19O 1.190'}}
+
+test lef-4.7 "a layer that is no cut fails" -body {
+    failure {flare::lef::obstruct_cuts case.lef [macro {}] flare_case "Metal1 1.000 1.000 1.190 1.190"}
+} -result {1 {FLARE LEF} {case.lef: cannot read the cut 'Metal1 1.000 1.000 1.190 1.190'}}
+
+test lef-4.8 "a LEF without the macro fails" -body {
+    failure {flare::lef::obstruct_cuts case.lef [macro {}] flare_other "Via1 1.000 1.000 1.190 1.190"}
+} -result {1 {FLARE LEF} {case.lef: no macro flare_other with its END}}
+
+test lef-4.9 "an OBS without END fails" -body {
+    set text [string map [list "END flare_case" "  OBS\nEND flare_case"] [macro {}]]
+    failure {flare::lef::obstruct_cuts case.lef $text flare_case "Via1 1.000 1.000 1.190 1.190"}
+} -result {1 {FLARE LEF} {case.lef: the OBS of flare_case has no END}}
+
+# the cuts of a GDS
+set gds [file join $scratch gds]
+file mkdir $gds
+exec $python [file join $root tests shapes_to_gds.py] $gds {*}[lsort [glob -directory [file join $cases cuts] *.txt]]
+
+proc cuts {file} {
+    global python root
+    set code [catch {exec $python [file join $root generator cuts.py] $file} output]
+    list $code $output
+}
+
+test lef-5.1 "cuts print left to right and bottom up on each layer, Metal1 left out" -body {
+    cuts [file join $gds cuts_order.gds]
+} -result [list 0 "Via1 1.000 1.000 1.190 1.190\nVia1 1.000 2.000 1.190 2.190\nVia1 2.000 1.000 2.190 1.190\nVia2 3.000 1.000 3.190 1.190"]
+
+test lef-5.2 "a cut left of and below the origin prints its signs" -body {
+    cuts [file join $gds cuts_negative.gds]
+} -result {0 {Via1 -0.095 -0.095 0.095 0.095}}
+
+test lef-5.3 "a GDS without cuts prints nothing" -body {
+    cuts [file join $gds cuts_none.gds]
+} -result {0 {}}
+
+test lef-5.4 "a cut that is no rectangle fails" -body {
+    cuts [file join $gds cuts_bent.gds]
+} -match glob -result {1 {cuts: *cuts_bent.gds: the Via1 cut at (1.000, 1.000) is no rectangle*}}
+
+test lef-5.5 "a GDS of two top cells fails" -body {
+    cuts [file join $gds cuts_two_tops.gds]
+} -match glob -result {1 {cuts: *cuts_two_tops.gds has 2 top cells*}}
+
+test lef-5.6 "a missing GDS fails" -body {
+    cuts [file join $gds none.gds]
+} -match glob -result {1 {cuts: cannot read *none.gds*}}
+
+test lef-5.7 "a file that is no GDS fails" -body {
+    cuts [file join $cases flare_sensor_s3_magic.lef]
+} -match glob -result {1 {cuts: cannot read *flare_sensor_s3_magic.lef*}}
+
+test lef-5.8 "the built latch's LEF holds each cut of its GDS" -body {
+    set lef [bytes [file join $root lef flare_alarm_1.lef]]
+    set count 0
+    foreach line [split [lindex [cuts [file join $root build gds flare_alarm_1.gds]] 1] \n] {
+        lassign $line layer left bottom right top
+        incr count [string match "*\n        RECT $left $bottom $right $top ;\n*" $lef]
+    }
+    set count
+} -result 115
+
+file delete -force $scratch
 cleanupTests
