@@ -1,7 +1,7 @@
 Alarm path
 ==========
 
-None of the alarm path is built yet, and this page describes it as the project will build it.
+Of the alarm path, only the OR tree and the three alarm latches are built so far, in the tamper monitor block (Tamper monitor block, Alarm register). This page describes the path as the project will build it.
 
 Design
 ------

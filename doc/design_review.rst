@@ -379,12 +379,12 @@ The form in which the generator draws the hardened cells, as ``flare_alarm_1`` w
      - The platform's power grid shorts ``VSS`` to the cell's Metal2. Seven Metal2 columns crossed the ``VSS`` rail. The grid drops a via stack wherever a stripe crosses a rail, with a Metal2 pad 0.29 um tall that ignores the cell's obstructions, and in the reviewer's block one such pad lay on the first stage's ``kn`` column.
      - serious
      - ``kp`` and ``kn`` cross the ``VSS`` rail on poly, and the ``VDD`` rails meet on a poly column, so no Metal2 comes within 0.355 um of a rail's centre line (Hardened cells, Form).
-     - ``tests/hardened_layout.test`` (8.1 to 8.5, the last on the built latch). The block that holds the latch is ``flare:routed:uses/flare_alarm_1``.
+     - ``tests/hardened_layout.test`` (8.1 to 8.5, the last on the built latch), and signoff's routed check on the tamper monitor, which holds three latches.
    * - 17
      - OpenROAD places the cell on the wrong rows. In R0 the cell has ``VDD`` at its lower edge, but the platform's R0 rows have ``VSS`` there, and global and detailed placement left a latch on such a row with ``check_placement`` silent.
      - serious
      - The block fixes the hardened cells with its placement script on flipped rows only, as it fixes the sensors, and checks that each one's lower edge lies on a ``VDD`` line. The cell's document states the rule.
-     - ``flare:routed:uses/flare_alarm_1``, for the block's alarm register
+     - ``block/place_alarms.tcl`` in ``make block``, and ``tests/block.test`` (7.8 to 7.23, a latch on a normal row among them)
    * - 18
      - The latch powered up cleared at the slow corner (ss, 1.08 V, 125 C) on ramps of 10 us and longer, whatever the length of the first stage's p devices from 0.13 um to 0.50 um. It powered up set on ramps of 1 us or less and at typ and cold.
      - serious

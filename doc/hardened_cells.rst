@@ -25,11 +25,11 @@ Each stage is drawn as a tile of two columns:
    * - Margins
      - ``VSS`` substrate ties lie only in the margins between tiles and at both ends of the cell, where they abut the kit's ties.
 
-Every device is split into the least number of equal fingers that fits its band, and each finger copy of a stage's gate sequence runs the other way, so that a series path and its fingers share diffusion from end to end. A gate whose diffusion cannot join its neighbour's starts a new strip. The gate inputs of every stage run on four Metal2 tracks in the lower half under the islands. Each stage's output crosses from its island to its p-well in Metal1, and its output pin, where it is a port, sits on that crossing.
+Every device is split into the least number of equal fingers that fits its band, and each finger copy of a stage's gate sequence runs the other way, so that a series path and its fingers share diffusion from end to end. A gate whose diffusion cannot join its neighbour's starts a new strip. The gate inputs of every stage run on four Metal2 tracks in the lower half under the islands. The Metal1 pad of each input pin holds the Via1 cut to its track, and the LEF lists that cut among its obstructions, so a router reaches the pin on the track's Metal2. Each stage's output crosses from its island to its p-well in Metal1, and its output pin, where it is a port, sits on that crossing.
 
 No Metal2 comes within 0.355 um of a rail's centre line. A block's power grid drops via stacks onto the rails wherever a stripe crosses them, with Metal2 pads 0.145 um each side of the centre line, and it does not read the cell's obstructions. ``kp`` and ``kn`` therefore cross the ``VSS`` rail on poly, from a Metal2 column below the rail to one above it, and the two ``VDD`` rails meet on a poly column in the right margin, so the cell has one ``VDD`` on its own. The margin ties stop 0.3 um short of these poly columns.
 
-The lower half has no NWell at its ``VDD`` edge, so only the row below reaches into it, by 0.39 um. The cell must sit with its lower edge on a ``VDD`` line, that is on a flipped row of the platform, and nothing in its LEF keeps a placer from putting it on a normal row.
+The lower half has no NWell at its ``VDD`` edge, so only the row below reaches into it, by 0.39 um. The cell must sit with its lower edge on a ``VDD`` line, that is on a flipped row of the platform, and nothing in its LEF keeps a placer from putting it on a normal row. A block must therefore fix it, as the tamper monitor's placement script does (Tamper monitor block, Flow).
 
 Each band's nets that join more than one contact take a Metal2 track of their own over the band: three in the upper n band and three in the upper p band, and three in each island and p-well (the output, the inner node and the ``kp`` or ``kn`` side). An expression that needs more, such as the inverting majority in three fingers, with three inner nodes in its n network, is refused by the generator with a message naming the band.
 
@@ -275,4 +275,4 @@ Two planted faults in ``tests/faults/`` guard the form. Each is a ``[[fault]]`` 
 Open items
 ----------
 
-The latch's Liberty, its Verilog delays and its place in the block come with its characterisation. Until then ``signoff/pending`` holds its liberty and arcs items and the block's use of it.
+The latch's Liberty and its Verilog delays come with its characterisation. Until then ``signoff/pending`` holds its liberty and arcs items, and the tamper monitor, which holds three of the latches, cannot be synthesised.

@@ -46,7 +46,7 @@ Every pin is on Metal1. Each signal pin is drawn wide enough for a router to lan
      - the rails, with the contact columns they feed
      - top and bottom edges
 
-The generator reads each pin back from the LEF that Magic writes and refuses a cell whose signal pin holds no such square. Magic writes a pin as horizontal strips (``CLR_N`` is three), so the strips are taken together. The LEF is in the form of the kit's ``sg13g2_stdcell`` LEF: the supply pins carry ``SHAPE ABUTMENT`` and ``NETEXPR``, and the gate and diffusion areas of the signal pins are given on Metal1, the gate areas under the ``OXIDE1`` antenna model.
+The generator reads each pin back from the LEF that Magic writes and refuses a cell whose signal pin holds no such square. Magic writes a pin as horizontal strips (``CLR_N`` is three), so the strips are taken together. The LEF is in the form of the kit's ``sg13g2_stdcell`` LEF: the supply pins carry ``SHAPE ABUTMENT`` and ``NETEXPR``, and the gate and diffusion areas of the signal pins are given on Metal1, the gate areas under the ``OXIDE1`` antenna model. Magic's LEF leaves out the cell's cuts, so the generator reads them from the cell's GDS (``generator/cuts.py``) and adds each one to the obstructions, so that a router keeps its own vias clear of them.
 
 Parameters
 ----------

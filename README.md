@@ -25,7 +25,7 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 
 ## Block
 
-`block/` holds `tamper_monitor`, a block for OpenROAD-flow-scripts on the `ihp-sg13g2` platform. Sixteen sensors of all three classes are fixed on a grid through the rows among a boot controller in kit cells, which tests each sensor in turn with `TEST` and watches the OR tree of the flags before it arms the monitor. The sign-off's routed check runs DRC and LVS on the block's GDS. `doc/block.rst` describes the block, and `reports/block.md` gives its die size, utilisation, sensor counts, coverage and flow stage times.
+`block/` holds `tamper_monitor`, a block for OpenROAD-flow-scripts on the `ihp-sg13g2` platform. Sixteen sensors of all three classes are fixed on a grid through the rows among a boot controller in kit cells, which tests each sensor in turn with `TEST` and watches the OR tree of the flags before it arms the monitor. The OR tree sets three `flare_alarm_1` latches, fixed on flipped rows, whose majority gives the alarm. The sign-off's routed check runs DRC and LVS on the block's GDS, and `make block` runs the well-spacing check on it. `doc/block.rst` describes the block, and `reports/block.md` gives its die size, utilisation, sensor counts, coverage and flow stage times.
 
 ## Use
 
@@ -36,7 +36,7 @@ The sign-off runs the project's benches under `benches/` on the extracted netlis
 | `make arrays` | writes the abutment arrays of every hardened cell to `build/arrays/` |
 | `make wells` | runs the well-spacing check on every hardened cell and its arrays |
 | `make arrays-drc` | runs the kit's DRC deck on the arrays through `signoff run signoff/arrays.toml --only drc` |
-| `make block` | builds the tamper monitor through the flow into `build/block/` and measures its sensor coverage |
+| `make block` | builds the tamper monitor through the flow into `build/block/`, measures its sensor coverage and runs the well-spacing check on its GDS |
 | `make block-report` | writes `reports/block.md` from the last `make block` |
 | `make characterise` | writes the Liberty of every sensor to `build/lib/`; the alarm latch has none yet |
 | `make update-views` | copies the built Liberty over the committed one, then the schematics, symbols, LEF and Verilog built from it |
