@@ -34,7 +34,7 @@ Findings
      - Islands under the VDD rail break rule NW.b1. The kit's NWell reaches 0.39 um past the cell top, so a flipped kit row above places VDD NWell in this row from y = 3.39 um. An island there merges with it and shorts its net to VDD.
      - serious
      - Islands lie between y = 0.39 um and 1.59 um, with no NWell of the cell above them and the NMOS devices of the column above the island. The rule is kept in ``generator/rules.tcl``. A hardened inverter is expected to be several times the width of ``sg13g2_inv_2``.
-     - The double-height form of the later review replaced this placement (Hardened cells). Its islands keep NW.b1 (``island_space`` in ``generator/rules.tcl``) from the upper NWell and from the worst kit NWell beside and above. ``make wells`` runs the well-spacing check on ``flare_alarm_1`` and its 58 abutment arrays, among them kit rows above (flipped) and below and copies of the cell stacked in every flip, and fails ``make check`` when a rule is under its value. signoff's abutment check passes for the sensors in every flip and misjudges the double-height cell (``flare:abutment:rows_7.56um/*``). The routed check passes on the block of sensors and kit logic, which holds no hardened cell yet (``flare:routed:uses/flare_alarm_1``).
+     - The double-height form of the later review replaced this placement (Hardened cells). Its islands keep NW.b1 (``island_space`` in ``generator/rules.tcl``) from the upper NWell and from the worst kit NWell beside and above. ``make wells`` runs the well-spacing check on ``flare_alarm_1`` and its 58 abutment arrays, among them kit rows above (flipped) and below and copies of the cell stacked in every flip, and fails ``make check`` when a rule is under its value. signoff's abutment check passes for the sensors in every flip and misjudges the double-height cell (``flare:abutment:rows_7.56um/*``). The routed check passes on the block, which holds three ``flare_alarm_1``, and ``make block`` runs the well-spacing check on its GDS.
    * - 5
      - The low level of a bulk stage is a subthreshold tail. It is 0.04 V to 0.08 V at DC, but 0.26 V to 0.28 V 6 ns after the edge and 0.46 V to 0.47 V with 300 fF. At the slow corner the fall from 70 % to 30 % takes 13.2 ns at 100 fF and 38.7 ns at 300 fF, and at -40 C the fall to 30 % takes about 94 ns.
      - serious
@@ -424,7 +424,7 @@ The form in which the generator draws the hardened cells, as ``flare_alarm_1`` w
      - Only three vertical Metal2 tracks cross the cell, and the ``Q`` square could not hold a router's Via1 because the ``kn`` column was 0.15 um from it.
      - minor
      - The output pin sits on the output's Metal1 crossing where a Via1's Metal2 keeps M2.b from every Metal2 of the cell.
-     - ``flare:routed:uses/flare_alarm_1``, until the block routes the latch
+     - signoff's routed check on the tamper monitor, whose router reaches ``Q`` of three latches
    * - 26
      - The Metal2 column that joined the ``VDD`` rails reached 0.145 um past the cell's outline.
      - minor
