@@ -45,7 +45,7 @@ Every sensor ``FLAG`` feeds an OR tree of kit cells. The tree output drives ``SE
      - every sensor
      - low
 
-Every flag and every alarm latch powers up set, so ``ALARM_N`` is asserted from power-up until the clear that arms the monitor. A ``TEST`` pulse longer than the string's minimum pulse width sets the flag of its sensor. A self-test during operation therefore raises a real alarm and must be followed by a clear.
+Every alarm latch powers up set, and every flag but a few mismatch samples, so ``ALARM_N`` is asserted from power-up until the clear that arms the monitor. A ``TEST`` pulse longer than the string's minimum pulse width sets the flag of its sensor. A self-test during operation therefore raises a real alarm and must be followed by a clear.
 
 The qualification time of ``ALARM_N`` is 4 ns. The consumer qualifies ``ALARM_N`` over at least this time, by two samples of its clock or an equivalent filter, and this is part of the block's interface. A false alarm is two or more latches set with no sensor event, or ``ALARM_N`` low for the qualification time or longer with no sensor event. A lost alarm is two or more latches cleared without a clear request, or ``ALARM_N`` high for the qualification time or longer while the alarm stands. A hit on the OR tree or on a flag wire driver counts as a detection, because those cells lie in the sensor field.
 
@@ -82,7 +82,7 @@ The flags reach the controller only through the OR tree, which is high when any 
 2. For each group in turn, pulse its ``TEST`` and check that the OR tree output rises, then clear and check that it is low again.
 3. Clear again to arm the monitor.
 
-The first clear is needed because every flag powers up set, so a dead sensor would pass a self-test that only looks for a high flag. A group is as small as the block's self-test wiring allows, and a dead sensor is found down to its group. The controller holds the alarm to the consumer asserted from power-up until the arming clear. This armed state is triplicated like ``REQ``, and the path bench hits it like every other junction of the alarm path, so one upset of it can neither assert nor release the consumer's alarm.
+The first clear is needed because a flag powers up set, so a dead sensor would pass a self-test that only looks for a high flag. A group is as small as the block's self-test wiring allows, and a dead sensor is found down to its group. The controller holds the alarm to the consumer asserted from power-up until the arming clear. This armed state is triplicated like ``REQ``, and the path bench hits it like every other junction of the alarm path, so one upset of it can neither assert nor release the consumer's alarm.
 
 Clear request
 -------------

@@ -91,6 +91,9 @@ Minor findings
    * - The triple-well variant also loses its isolation at large charge. The rail-side node passes the rail until its junction clamps, which turns the isolated device on (92 fC at the cold corner against 63 fC for ``sg13g2_inv_1``, on a schematic).
      - The hardening rows are set from measured data, and the immunity of the path rests on triplication rather than on one stage.
      - The hardened stage study (``make hardened-study`` at commit 5761cdf, Hardened stage study) finds the triple-well inverter at 88.6 fC at cold against 64.1 fC for ``sg13g2_inv_1``, close to the review's figures, with its weakest junction on the rail-side node ``kn``. Pending are ``flare:spec:voter_hardening``, ``flare:spec:alarm_hardening``, ``flare:spec:clear_hardening`` and ``flare:spec:path_errors``.
+   * - The tail bench's 5 fF load on ``FLAG`` hides the s1 and s2 power-up tail, and the alarm latch's Liberty leaves out its wells.
+     - None; Sensor cells, Limits, and Characterisation, Alarm latch measurements, say so.
+     - ``flare:spec:s3_powerup_tail``; none for the Liberty
 
 Second reading of the plan
 --------------------------

@@ -20,7 +20,7 @@ The branch lies at the left end of the cell. ``bias_p`` and ``bias_n`` reach the
 Flag latch
 ----------
 
-The set device ``MNS`` takes the last string node and reaches ``VSS`` through ``MNE``, whose gate is ``CLR_N``, so a clear dominates a set. ``MPL`` clears the storage node ``qb`` high, the weak keeper ``MPK`` holds it high, and the n keeper ``MNK`` holds it low through its own ``CLR_N`` device ``MNH``. The latch is skewed so that the flag powers up set. The preset ``standard`` fixes its sizes.
+The set device ``MNS`` takes the last string node and reaches ``VSS`` through ``MNE``, whose gate is ``CLR_N``, so a clear dominates a set. ``MPL`` clears the storage node ``qb`` high, the weak keeper ``MPK`` holds it high, and the n keeper ``MNK`` holds it low through its own ``CLR_N`` device ``MNH``. The latch is skewed so that the flag powers up set. The skew does not hold over the mismatch tail (Limits). The preset ``standard`` fixes its sizes.
 
 Pins
 ----
@@ -144,4 +144,4 @@ In ``flare_sensor_s3`` the latch's ``qb`` needs less charge than the string (7.8
 Limits
 ------
 
-Two rows of the project are not met, and ``signoff/pending`` lists them. An ion hit of 16 fC on the p diffusion of ``qb`` erases a set flag of ``flare_sensor_s3`` at every corner (``s3_flag_kept_ion``), because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts. One of 100 mismatch samples of ``flare_sensor_s3`` powers up with its flag clear after a 10 us ramp at the cold corner (``s3_powerup_tail``), because the flag latch's power-up skew does not hold over the mismatch tail. The block's boot sequence pulses ``TEST`` before it relies on a flag, which sets every flag.
+Two rows of the project are not met, and ``signoff/pending`` lists them. An ion hit of 16 fC on the p diffusion of ``qb`` erases a set flag of ``flare_sensor_s3`` at every corner (``s3_flag_kept_ion``), because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts. A few mismatch samples of every class power up with the flag clear after a 10 us ramp at the cold corner, because the flag latch's power-up skew does not hold over the mismatch tail. With ``FLAG`` on 5 fF, the tail bench finds one of 100 samples of ``flare_sensor_s3`` (``s3_powerup_tail``). With ``FLAG`` on a kit gate input, as in the block, samples of ``flare_sensor_s1`` and ``flare_sensor_s2`` power up clear as well, so ``s1_powerup_tail`` and ``s2_powerup_tail`` hold only on the 5 fF load. The block's boot sequence pulses ``TEST`` before it relies on a flag, which sets every flag.

@@ -11,7 +11,7 @@ odal-flare is a library of laser and charge-injection tamper sensor cells for th
 | `flare_sensor_s3` | `TEST`, `CLR_N` | `FLAG` | least sensitive class |
 | `flare_alarm_1` | `SET`, `CLR_N` | `Q` | hardened set-dominant alarm latch, double height |
 
-`FLAG` powers up set, rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. `Q` of the alarm latch powers up set, and `SET` dominates `CLR_N`. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties. The sensors are 3.78 um row cells; the alarm latch is 7.56 um tall, with `VDD` at both edges and `VSS` in the middle.
+`FLAG` powers up set, except on a few mismatch samples of each class at the cold corner (Sensor cells, Limits), rises on a hit above the class threshold or on a `TEST` pulse, and stays high until `CLR_N` is low. Clear dominates. `TEST` is held low in normal operation. `Q` of the alarm latch powers up set, and `SET` dominates `CLR_N`. Every cell has `VDD` and `VSS` rails and its own substrate and NWell ties. The sensors are 3.78 um row cells; the alarm latch is 7.56 um tall, with `VDD` at both edges and `VSS` in the middle.
 
 Each cell is described by a parameter set under `params/`, one Tcl dict per cell. The generator writes the xschem schematic and symbol (the source of truth), the Verilog model and, through Magic with the kit's technology file, the layout, GDS and LEF. `doc/sensor.rst` describes the circuit, its parameters and the three classes. The hardened alarm path that gathers the flags is described in `doc/alarm_path.rst`. Its hardened stage was settled on schematics first: the generator's hardening transform writes an inverter, an inverting majority and a two-stage loop in the bulk and triple-well variants from the parameter sets under `params/hardened/`, as schematics only, and `doc/hardened_stage.rst` describes them. The alarm latch is the first hardened cell drawn. `doc/hardened_cells.rst` describes the double-height triple-well form, the latch, the project's well-spacing check (`checks/well_spacing.py`) and the abutment arrays (`generator/arrays.py`, judged through `signoff/arrays.toml`).
 
