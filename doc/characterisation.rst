@@ -74,7 +74,7 @@ Alarm latch measurements
 
 ``characterise/hardened.tcl`` characterises one circuit of the hardened family, the alarm latch ``flare_alarm_1`` (Hardened cells, Alarm latch), and refuses any other by name. The latch's Liberty is a latch with ``preset : "SET"`` and ``clear : "!CLR_N"``. ``SET`` dominates, so ``clear_preset_var1 : H`` and ``clear_preset_var2 : L`` state that ``Q`` is high while both are active. The cell is marked ``dont_use`` as the sensors are.
 
-The extracted netlist holds no junction of the latch's isolated wells, which only the hit and back-generation benches add, so the latch's Liberty leaves out their capacitance, and its delays, pulse widths and removal are shorter than those of the latch with its wells.
+The extracted netlist holds no junction of the latch's isolated wells, which only the hit and back-generation benches add, so the latch's Liberty leaves out their capacitance. In a run outside CI that added them, its delays, pulse widths and removal were shorter than those of the latch with its wells.
 
 .. list-table::
    :header-rows: 1

@@ -144,4 +144,4 @@ In ``flare_sensor_s3`` the latch's ``qb`` needs less charge than the string (7.8
 Limits
 ------
 
-Two rows of the project are not met, and ``signoff/pending`` lists them. An ion hit of 16 fC on the p diffusion of ``qb`` erases a set flag of ``flare_sensor_s3`` at every corner (``s3_flag_kept_ion``), because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts. A few mismatch samples of every class power up with the flag clear after a 10 us ramp at the cold corner, because the flag latch's power-up skew does not hold over the mismatch tail. With ``FLAG`` on 5 fF, the tail bench finds one of 100 samples of ``flare_sensor_s3`` (``s3_powerup_tail``). With ``FLAG`` on a kit gate input, as in the block, samples of ``flare_sensor_s1`` and ``flare_sensor_s2`` power up clear as well, so ``s1_powerup_tail`` and ``s2_powerup_tail`` hold only on the 5 fF load. The block's boot sequence pulses ``TEST`` before it relies on a flag, which sets every flag.
+Two rows of the project are not met, and ``signoff/pending`` lists them. An ion hit of 16 fC on the p diffusion of ``qb`` erases a set flag of ``flare_sensor_s3`` at every corner (``s3_flag_kept_ion``), because the 50 ps pulse lifts ``qb`` above the supply before any keeper acts. A few mismatch samples of every class power up with the flag clear after a 10 us ramp at the cold corner, because the flag latch's power-up skew does not hold over the mismatch tail. With ``FLAG`` on 5 fF, the tail bench finds one of 100 samples of ``flare_sensor_s3`` (``s3_powerup_tail``, in the CI runs of commit a905fbc). In a run outside CI with ``FLAG`` on a kit gate input, as in the block, samples of ``flare_sensor_s1`` and ``flare_sensor_s2`` powered up clear as well, so ``s1_powerup_tail`` and ``s2_powerup_tail`` hold only on the 5 fF load. The block's boot sequence pulses ``TEST`` before it relies on a flag, which sets every flag.
